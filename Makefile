@@ -13,9 +13,13 @@ LEAF_NET  := $(foreach s,$(LEAF_SCH),$(NETLIST)/$(notdir $(basename $(s))).spice
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists cosim ctrl sweep test signoff clean
+.PHONY: all netlists cosim ctrl layout sweep test signoff clean
+.PHONY: transitions sweep-mismatch crossings
 
-all: netlists cosim ctrl
+# A failed converter must not leave a file that looks up to date.
+.DELETE_ON_ERROR:
+
+all: netlists cosim ctrl layout
 
 netlists: $(LEAF_NET)
 
@@ -77,13 +81,51 @@ $(CTRL): rtl/lairs_ctrl.sv sim/power/ctrl_spice.py
 	    $(STDCELL)/spice/sg13g2_stdcell.spice > $@
 
 # ----------------------------------------------------------------------
+# Comparator layout from Magic
+# ----------------------------------------------------------------------
+
+MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT    := $(BUILD)/layout/comparator.mag
+
+layout: $(LAYOUT)
+
+# The generator names each device cell by a hash of its sizes, so the
+# folder is emptied first to drop cells of old sizes.
+$(LAYOUT): design/comparator/comparator.tcl
+	rm -rf $(dir $@)
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	    > $(BUILD)/layout.log 2>&1 < /dev/null
+	@test -s $@
+
+# ----------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------
 
 CORNER    ?= tt
+CORNERS   ?= tt,ss_hot,ss_cold,ff_cold
+JOBS      ?= 4
 
 sweep: all
 	signoff sim signoff/lairs.toml sweep --corner $(CORNER)
+
+# ----------------------------------------------------------------------
+# Longer runs, outside CI
+# ----------------------------------------------------------------------
+
+transitions: all
+	signoff sim signoff/lairs.toml transitions --corner $(CORNERS) \
+	    --out $(BUILD)/transitions -j $(JOBS)
+
+sweep-mismatch: all
+	signoff sim sim/mismatch/mismatch.toml sweep_mismatch \
+	    --out $(BUILD)/sweep-mismatch -j $(JOBS)
+
+crossings: all
+	signoff sim sim/crossings/crossings.toml startup phases shifter ladder offset noise stability delay \
+	    --corner ff_hot_low,ss_cold_high --samples 1 --out $(BUILD)/crossings -j $(JOBS)
+	signoff sim sim/crossings/crossings.toml phases shifter \
+	    --corner sf_typ,fs_typ --out $(BUILD)/crossings-skew -j $(JOBS)
 
 test: all
 	verilator --lint-only -Wall rtl/lairs_ctrl.sv
@@ -91,6 +133,8 @@ test: all
 
 signoff: all
 	signoff run signoff/lairs.toml
+	signoff run signoff/comparator.toml
 
 clean:
 	rm -rf $(BUILD)
+

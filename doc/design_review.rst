@@ -124,3 +124,92 @@ planted fault.
        netlist, with DRC and LVS.
      - Not built yet. The configuration is listed in ``signoff/pending``
        until the comparator is drawn.
+
+3 Review of the first landing
+-----------------------------
+
+The landed circuit was read as netlists and its short benches were run at
+two crossings, with scratch variants of the offset, delay, start-up and
+noise benches and mutations of the sweep's code reader. Every short bench
+passed. The findings are where a bench or a check said less than the
+circuit does, and are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 36 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-11
+     - high
+     - The offset bench drove S3 with 1 ns source ramps. The real chain of
+       buffer, level_up and phase_gen into the bank gives az1 falls of
+       0.17 to 0.31 ns, which read 0.59 mV of nominal offset at the fast
+       hot crossing where the bench read 0.08 mV.
+     - The offset bench drives the comparator through sg13g2_buf_4,
+       level_up and phase_gen into the load of the bank, with the bias
+       cell. S3 and S3b were resized for the real edges.
+     - offset at four corners with 20 seeds, in ``signoff/lairs.toml``
+       and on the drawn comparator in ``signoff/comparator.toml``.
+   * - DR-12
+     - high
+     - Inputs inside codes put the nominal converter's transitions 0.5 to
+       1.7 mV early, most of it at ff_cold, and the model had no parameter
+       for it.
+     - The error is split into parts, each printed by a block bench, and
+       measured on the whole converter with inputs at known distances from
+       transitions.
+     - ``make transitions`` outside CI, with its figures in the sweep's
+       design notes.
+   * - DR-13
+     - high
+     - The start-up row could not fail. Without its start-up branch the
+       bias still read 9.12 us, because the figure was the last 10 % of
+       the slow ramp.
+     - settle_us is timed from VDDA at 99 %, and a third copy is released
+       from the zero-current state on steady supplies.
+     - startup at four corners, and the planted fault ``fault_startup``,
+       which reads 48.9 us at tt.
+   * - DR-14
+     - medium
+     - The delay bench moved its reference in 20 ns, but a ladder row
+       settles in 37 ns at ss_hot. With a 35 ns move the recovery read
+       119.45 ns against the 120 ns row.
+     - The delay bench runs the analog core, so the reference comes
+       through the ladder with the bank as its load and the row switches
+       get their real drive. The ladder units were widened and the
+       comparator's second and third stages made faster.
+     - delay (recovery_ns and ladder_settle_ns) at four corners.
+   * - DR-15
+     - low
+     - The noise estimate added kT/C1 for the auto-zero sample, but the
+       .noise of the auto-zero state across C1 is larger, because the
+       closed preamp loop adds its own noise.
+     - The auto-zero term is the .noise integral of the auto-zero state
+       across C1.
+     - noise at four corners, in both configurations.
+   * - DR-16
+     - medium
+     - The power bench ran the transistor controller beside the d_cosim
+       one and never compared them, and ctrl_spice.py invented floating
+       nodes for a missing pin.
+     - The bench prints ctrl_match over every eoc, ctrl_spice.py fails on
+       a missing pin, and the power window covers whole conversions.
+     - ctrl_match row at tt, and the tests of ctrl_spice.py.
+   * - DR-17
+     - medium
+     - The tests of the sweep's code reader survived a dropped clip, an
+       input read one edge early or at the coarse edge, comparator 15 not
+       read, vrefn ignored and a loosened count of conversions.
+     - The reader subtracts vrefn, and a short test fails on each of
+       these changes.
+     - ``make test``.
+   * - DR-18
+     - low
+     - On a fresh machine ``make test`` stopped at a missing pytest, and
+       the tool list left out make and the C++ compiler.
+     - One install line, the same in the README and in ``.ci/run``.
+     - ``.ci/run`` in a clean clone with an empty HOME.

@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1280 170 1 0 {name=l25 sig_type=std_logic lab=vssa}
 T {equal to C1 so both gates see the same injection} 1310 130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 320 0 0 {name=MS3
 l=0.45u
-w=2u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -118,10 +118,10 @@ N 60 320 40 320 {lab=az1}
 C {devices/lab_pin.sym} 40 320 0 0 {name=l28 sig_type=std_logic lab=az1}
 N 100 320 120 320 {lab=vssa}
 C {devices/lab_pin.sym} 120 320 0 1 {name=l29 sig_type=std_logic lab=vssa}
-T {NMOS half of S3, with the PMOS half keeps R low near VDDA/2} 130 330 0 0 0.18 0.18 {}
+T {NMOS half of S3, with the PMOS half conducts near VDDA/2} 130 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 320 0 0 {name=MS3d
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 520 320 0 1 {name=l33 sig_type=std_logic lab=vssa}
 T {S3 dummy, half width} 530 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 320 0 0 {name=MS3p
 l=0.4u
-w=3u
+w=0.9u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -152,10 +152,10 @@ N 860 320 840 320 {lab=az1_n}
 C {devices/lab_pin.sym} 840 320 0 0 {name=l36 sig_type=std_logic lab=az1_n}
 N 900 320 920 320 {lab=vdda}
 C {devices/lab_pin.sym} 920 320 0 1 {name=l37 sig_type=std_logic lab=vdda}
-T {PMOS half of S3, 3u cancels the NMOS charge at every corner} 930 330 0 0 0.18 0.18 {}
+T {PMOS half of S3, small so that little charge is left to split} 930 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 320 0 0 {name=MS3pd
 l=0.4u
-w=1.5u
+w=0.45u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1320 320 0 1 {name=l41 sig_type=std_logic lab=vdda}
 T {S3p dummy, half width} 1330 330 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 520 0 0 {name=MS3b
 l=0.45u
-w=2u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -189,7 +189,7 @@ C {devices/lab_pin.sym} 120 520 0 1 {name=l45 sig_type=std_logic lab=vssa}
 T {NMOS half of S3b, samples vcm, matches S3} 130 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 520 0 0 {name=MS3bd
 l=0.45u
-w=1u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 520 520 0 1 {name=l49 sig_type=std_logic lab=vssa}
 T {S3b dummy, half width} 530 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 520 0 0 {name=MS3bp
 l=0.4u
-w=3u
+w=0.9u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 920 520 0 1 {name=l53 sig_type=std_logic lab=vdda}
 T {PMOS half of S3b, matches S3p} 930 530 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 520 0 0 {name=MS3bpd
 l=0.4u
-w=1.5u
+w=0.45u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -336,7 +336,7 @@ N 480 950 480 970 {lab=x}
 C {devices/lab_pin.sym} 480 970 1 0 {name=l79 sig_type=std_logic lab=x}
 T {0.15 pF, large against the second-stage input} 510 930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 920 0 0 {name=M6
-l=2u
+l=1u
 w=0.5u
 ng=1
 m=1
@@ -351,9 +351,9 @@ N 860 920 840 920 {lab=x}
 C {devices/lab_pin.sym} 840 920 0 0 {name=l82 sig_type=std_logic lab=x}
 N 900 920 920 920 {lab=vdda}
 C {devices/lab_pin.sym} 920 920 0 1 {name=l83 sig_type=std_logic lab=vdda}
-T {second stage, long devices hold the trip-point current to 5 uA} 930 930 0 0 0.18 0.18 {}
+T {second stage, 11 uA at its trip point, short enough to recover from saturation within the fine step} 930 930 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 920 0 0 {name=M7
-l=4u
+l=2u
 w=0.5u
 ng=1
 m=1
@@ -404,7 +404,7 @@ N 500 1120 520 1120 {lab=vssa}
 C {devices/lab_pin.sym} 520 1120 0 1 {name=l95 sig_type=std_logic lab=vssa}
 T {S5 dummy, half width} 530 1130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 1120 0 0 {name=M8
-l=2u
+l=1u
 w=0.5u
 ng=1
 m=1
@@ -421,7 +421,7 @@ N 900 1120 920 1120 {lab=vdda}
 C {devices/lab_pin.sym} 920 1120 0 1 {name=l99 sig_type=std_logic lab=vdda}
 T {third stage, sized as the second} 930 1130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 1120 0 0 {name=M9
-l=4u
+l=2u
 w=0.5u
 ng=1
 m=1

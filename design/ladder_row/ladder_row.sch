@@ -6,7 +6,7 @@ S {}
 E {}
 T {ladder_row    One row of 16 ladder units with tap switches} -400 -1900 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 -50 0 0 {name=R1
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -16,12 +16,13 @@ m=1
 }
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l1 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l2 sig_type=std_logic lab=bot}
-T {12u x 1u, 260 ohm/sq over 1/12 sq is 21.7 ohm,
-plus 70 ohm um of heads over 12 um gives 27.5 ohm,
-0.43 % sigma per unit from its 12 um2,
-256 units 7.0 kohm, 0.2 mW at 1.2 V} 40 -80 0 0 0.15 0.15 {}
+T {15u x 1u, 260 ohm/sq over 1/15 sq is 17.3 ohm,
+plus 70 ohm um of heads over 15 um gives 22.0 ohm,
+0.39 % sigma per unit from its 15 um2,
+256 units 5.6 kohm, 0.26 mW at 1.2 V,
+the least that stays above 5 kohm at ff_cold} 40 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=R2
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -33,7 +34,7 @@ C {devices/lab_pin.sym} 0 -180 0 0 {name=l3 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l4 sig_type=std_logic lab=t1}
 T {equal unit as R1} 40 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -250 0 0 {name=R3
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -45,7 +46,7 @@ C {devices/lab_pin.sym} 0 -280 0 0 {name=l5 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 0 -220 0 0 {name=l6 sig_type=std_logic lab=t2}
 T {equal unit as R1} 40 -260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -350 0 0 {name=R4
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -57,7 +58,7 @@ C {devices/lab_pin.sym} 0 -380 0 0 {name=l7 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 0 -320 0 0 {name=l8 sig_type=std_logic lab=t3}
 T {equal unit as R1} 40 -360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -450 0 0 {name=R5
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -69,7 +70,7 @@ C {devices/lab_pin.sym} 0 -480 0 0 {name=l9 sig_type=std_logic lab=t5}
 C {devices/lab_pin.sym} 0 -420 0 0 {name=l10 sig_type=std_logic lab=t4}
 T {equal unit as R1} 40 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -550 0 0 {name=R6
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -81,7 +82,7 @@ C {devices/lab_pin.sym} 0 -580 0 0 {name=l11 sig_type=std_logic lab=t6}
 C {devices/lab_pin.sym} 0 -520 0 0 {name=l12 sig_type=std_logic lab=t5}
 T {equal unit as R1} 40 -560 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -650 0 0 {name=R7
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -93,7 +94,7 @@ C {devices/lab_pin.sym} 0 -680 0 0 {name=l13 sig_type=std_logic lab=t7}
 C {devices/lab_pin.sym} 0 -620 0 0 {name=l14 sig_type=std_logic lab=t6}
 T {equal unit as R1} 40 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -750 0 0 {name=R8
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -105,7 +106,7 @@ C {devices/lab_pin.sym} 0 -780 0 0 {name=l15 sig_type=std_logic lab=t8}
 C {devices/lab_pin.sym} 0 -720 0 0 {name=l16 sig_type=std_logic lab=t7}
 T {equal unit as R1} 40 -760 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -850 0 0 {name=R9
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -117,7 +118,7 @@ C {devices/lab_pin.sym} 0 -880 0 0 {name=l17 sig_type=std_logic lab=t9}
 C {devices/lab_pin.sym} 0 -820 0 0 {name=l18 sig_type=std_logic lab=t8}
 T {equal unit as R1} 40 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -950 0 0 {name=R10
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -129,7 +130,7 @@ C {devices/lab_pin.sym} 0 -980 0 0 {name=l19 sig_type=std_logic lab=t10}
 C {devices/lab_pin.sym} 0 -920 0 0 {name=l20 sig_type=std_logic lab=t9}
 T {equal unit as R1} 40 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1050 0 0 {name=R11
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -141,7 +142,7 @@ C {devices/lab_pin.sym} 0 -1080 0 0 {name=l21 sig_type=std_logic lab=t11}
 C {devices/lab_pin.sym} 0 -1020 0 0 {name=l22 sig_type=std_logic lab=t10}
 T {equal unit as R1} 40 -1060 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1150 0 0 {name=R12
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -153,7 +154,7 @@ C {devices/lab_pin.sym} 0 -1180 0 0 {name=l23 sig_type=std_logic lab=t12}
 C {devices/lab_pin.sym} 0 -1120 0 0 {name=l24 sig_type=std_logic lab=t11}
 T {equal unit as R1} 40 -1160 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1250 0 0 {name=R13
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -165,7 +166,7 @@ C {devices/lab_pin.sym} 0 -1280 0 0 {name=l25 sig_type=std_logic lab=t13}
 C {devices/lab_pin.sym} 0 -1220 0 0 {name=l26 sig_type=std_logic lab=t12}
 T {equal unit as R1} 40 -1260 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1350 0 0 {name=R14
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -177,7 +178,7 @@ C {devices/lab_pin.sym} 0 -1380 0 0 {name=l27 sig_type=std_logic lab=t14}
 C {devices/lab_pin.sym} 0 -1320 0 0 {name=l28 sig_type=std_logic lab=t13}
 T {equal unit as R1} 40 -1360 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1450 0 0 {name=R15
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa
@@ -189,7 +190,7 @@ C {devices/lab_pin.sym} 0 -1480 0 0 {name=l29 sig_type=std_logic lab=t15}
 C {devices/lab_pin.sym} 0 -1420 0 0 {name=l30 sig_type=std_logic lab=t14}
 T {equal unit as R1} 40 -1460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 -1550 0 0 {name=R16
-w=12u
+w=15u
 l=1u
 model=rppd
 body=vssa

@@ -20,12 +20,14 @@ Figure                    tt      ss_hot  ss_cold  ff_cold
 ========================  ======  ======  =======  =======
 vbn (V)                   0.952   1.010   0.973    0.910
 M3 current (uA)           6.1     7.0     4.5      6.0
-settle_us                 9.11    9.12    9.17     9.09
+settle_us                 1.51    1.75    2.50     1.24
 ========================  ======  ======  =======  =======
 
 The currents come from the operating point of a scratch deck with the
 cell alone, run by hand with ngspice and not kept, and
-settle_us from ``signoff sim signoff/lairs.toml startup --corner NAME``.
+settle_us from ``signoff sim signoff/lairs.toml startup --corner
+tt,ss_hot,ss_cold,ff_cold``. In each corner the worst case is the copy
+released from the zero-current state.
 Bias and vcm draw 28 uA (92.5 uW) at tt.
 
 vcm lagged the slow supply ramp
@@ -52,3 +54,22 @@ With ``.tran`` in the netlist and ``run`` in the ``.control`` block,
 ``.meas ... param=`` line printed ``insertnumber: fails`` and then
 ``failed``, so signoff dropped settle_us. The control block now ends with
 ``quit`` after ``run``.
+
+The start-up row could not fail
+-------------------------------
+
+settle_us was timed from VDDA at 90 % of its final value. On the 100 us
+ramp vcm follows VDDA/2, so every corner read the last 10 % of the ramp
+(9.09 to 9.17 us) whatever the bias did, and a copy of the bias without
+its start-up branch still read 9.12 us at ss_hot. The supply ramp also
+starts the reference by itself, because the gate of M1 and M2 lags VDDA
+through the device capacitances and so turns both on.
+
+The bench now times each ramp from VDDA at 99 %, and adds a third copy on
+steady supplies that is released at t = 0 from the zero-current state
+(vbp at VDDA, vbn at 0 V, by .ic with uic). Every copy is compared with
+the final state of the steady copy, and a copy that never enters its band
+reads the end of the run, so the figure exists in every case. With the
+start-up branch removed (the planted fault ``fault_startup``) the figure is
+48.9 us at tt (``signoff sim signoff/lairs.toml startup --corner tt`` on a
+patched copy), against 1.5 us with it.

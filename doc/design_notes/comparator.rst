@@ -61,3 +61,128 @@ tt, ss_hot and ff_cold (``signoff sim signoff/lairs.toml offset --corner
 tt,ff_cold,ss_hot --at vlevel=1.1``, and the same with 0.1). The worst
 offsets were 0.26, 0.18 and 0.46 mV at both levels, the same as at 0.6 V,
 so the bench keeps its single level.
+
+Offset with the real phase drivers
+----------------------------------
+
+The offset bench first drove S3 with 1 ns source ramps. It now drives the
+comparator as the converter does: a sample request with 100 ps edges into
+sg13g2_buf_4, level_up and phase_gen, whose lines carry their 100 fF
+wires and the other 14 comparators of the bank. vbn and vcm come from the
+bias cell. The reference reaches the comparator through the middle coarse
+tap of a ladder of 16 rppd rows with the coarse switch and the line's wire
+at every tap, and the input through 1 kOhm. level_down and its load read
+the output. After one auto-zero period and one coarse period the ladder
+ramps up by 10 mV and back down, and the mean of both trip points is the
+offset (offset_signed_mv). One run takes about 10 s.
+
+With these edges the nominal circuit, with S3 and S3b as 2u NMOS and 3u
+PMOS halves, read the signed offsets in the following table (tuning runs
+on copies of the netlist with the switch widths edited). The dummies were
+half width in every case.
+
+==================  ======  ======  =======  =======
+S3, S3b N / P (um)  tt      ss_hot  ss_cold  ff_cold
+==================  ======  ======  =======  =======
+2 / 3               0.73    0.43    0.44     1.20
+1 / 1.5             0.21    0.12    0.12     0.36
+1 / 2               0.18    0.10    0.10     0.31
+0.6 / 0.9           0.031   0.016   0.015    0.062
+==================  ======  ======  =======  =======
+
+The fast real edges leave more of the channel charge on the inverting
+gate. The error fell faster than the switch charge, so S3 and S3b are now
+0.6u NMOS and 0.9u PMOS with 0.3u and 0.45u dummies, the kit's least
+width for the dummies. The preamp loop margin with these switches, from
+a copy of the stability bench with the new sizes, was 75.5 deg at ff_cold
+and 80.2 deg at ss_hot.
+
+Parts of the systematic transition error
+----------------------------------------
+
+The offset bench prints the parts that the model of the converter needs.
+With ``coarse = 1`` or ``-1`` the reference line sits on the top or bottom
+coarse tap for the coarse period, so the comparator saturates before it
+decides. The figures below are from ``signoff sim signoff/lairs.toml
+offset --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at coarse=0,1,-1``
+with the new switches, in mV.
+
+===============================================  ======  ======  =======  =======
+Part                                             tt      ss_hot  ss_cold  ff_cold
+===============================================  ======  ======  =======  =======
+Switch charge, offset_signed_mv                  0.036   0.024   0.023    0.065
+Up trip after saturation from above, shift       0.002   0.000   0.000    0.001
+Down trip after saturation from below, shift     -0.001  -0.007  -0.001   -0.003
+Reference line 100 ns after S2, ref_settle_mv    -0.001  -0.002  -0.001   -0.001
+Reference line kick, peak, ref_kick_mv           66      56      55       74
+vcm at the opening of S3b, vcm_step_mv           -2.0    -1.5    -1.5     -2.8
+===============================================  ======  ======  =======  =======
+
+The kick on the line comes from the other comparators' C1 charging from
+the input to their far taps, and it has settled 100 ns after S2 closes.
+The vcm step is common to all 15 comparators, and since the closed preamp
+loop takes the inverting gate to the non-inverting one, it cancels to
+first order. Its differential share is inside offset_signed_mv.
+
+Noise sampled at the end of auto-zero
+-------------------------------------
+
+The noise estimate added the kT/C of C1 and C1b for the auto-zero sample.
+It now adds the .noise of the auto-zero state across C1 against C1b,
+integrated over the same band as the compare state. The ginv side alone
+gave 0.148 mV and gnon alone 0.102 mV at ss_hot, but the loop carries the
+noise of gnon to ginv, so the two together gave 0.148 mV. The figures of
+``signoff sim signoff/lairs.toml noise --corner NAME`` at 125 C, estimates
+from .noise, are given in the following table in mV rms.
+
+=========  ==============  ===================  ==================  ============
+Corner     compare state   auto-zero sample     kT/C of C1 and C1b  noise_mv_rms
+=========  ==============  ===================  ==================  ============
+tt         0.118           0.158                0.150               0.197
+ss_hot     0.113           0.148                0.143               0.186
+ss_cold    0.113           0.148                0.143               0.186
+ff_cold    0.124           0.169                0.158               0.210
+=========  ==============  ===================  ==================  ============
+
+Offset over 20 seeds
+--------------------
+
+With the new switches, ``signoff sim signoff/lairs.toml offset --corner
+tt,ss_hot,ss_cold,ff_cold`` (20 seeds each) gave the figures in the
+following table, in mV.
+
+=========  ===================  =====  ==========
+Corner     offset_signed_mv     sigma  offset_mv
+=========  ===================  =====  ==========
+tt         -0.127 to 0.148      0.063  0.148
+ss_hot     -0.107 to 0.111      0.050  0.111
+ss_cold    -0.117 to 0.114      0.052  0.117
+ff_cold    -0.133 to 0.205      0.079  0.205
+=========  ===================  =====  ==========
+
+The same deck runs in ``signoff/comparator.toml``. With ``--schematic``
+it gave the same nominal offset at tt as the converter's configuration
+(0.037 mV). The extracted layout in that configuration was not judged
+here.
+
+Slow recovery of the second stage
+---------------------------------
+
+With the reference fed through the ladder and the bank as its load, the
+delay bench read 126.5 ns of recovery at ss_hot against the 120 ns row
+(``signoff sim signoff/lairs.toml delay --corner ss_hot``, second and
+third stages at 0.5u/2u PMOS and 0.5u/4u NMOS). Saved waveforms showed the
+preamp output settled 70 ns after the row switch, with x only 17 mV below
+the second stage's trip point. The time was spent after that. A saturated
+coarse step leaves y at a rail, and the second stage drags it back with
+the small-signal current of a 17 mV input, about 17 mV/ns at ss_hot, so
+y took 95 ns to reach the trip point of the third stage.
+
+The second and third stages were made shorter (0.5u/1u and 0.5u/2u),
+which keeps their trip point and doubles their current to 11 uA at tt
+while they sit at it. The recovery at ss_hot fell to 78.9 ns and the
+coarse decision to 47.8 ns after S2 closes (``signoff sim
+signoff/lairs.toml delay --corner ss_hot``). Doubling the widths as well
+gained only 8 ns more on the drawn comparator as first routed, for twice
+the current, so it was not taken. The preamp loop margin was then 74.9 deg at ff_cold
+(``signoff sim signoff/lairs.toml stability --corner ff_cold``).

@@ -25,8 +25,71 @@ start as the sweep. The synthesised controller runs beside it on its own
 supply, on the same clock, reset, start and level_down outputs, and
 drives copies of the 18 switch buffers. Its supply current is the
 controller's power, and the current of VDDD holds the switch buffers and
-level_down. The currents are averaged over the 16 clock periods of the
-four conversions (edges 11 to 27).
+level_down. The currents are averaged over 16 clock periods, from half a
+period after the sampling edge of conversion 0 (edge 12) to half a period
+after that of conversion 4 (edge 28). Every edge of a conversion (sample
+falling and rising, coarse and fine capture, allow and row select, eoc
+rising and falling) falls in that window exactly four times.
+
+The bench prints ``ctrl_match``, which is 1 only when both controllers
+raise eoc exactly four times in the run and, at the middle of every eoc of
+the d_cosim controller, the transistor controller holds eoc high and the
+same eight data bits, each at least VDDD/6 away from VDDD/2. The row
+ctrl_match of the project holds it at 1 at tt, so the controller's power
+is counted only from a controller that converts as the RTL does. The test
+tests/test_ctrl_match.py runs the same control block on synthetic
+waveforms with known answers (equal outputs, one wrong bit in each of
+four codes, reversed bit order, eoc late by one period, one eoc too few or
+too many on either side, undecided levels).
+
+The results of ``signoff sim signoff/lairs.toml power --corner tt --out
+build/scratch/ctl/pw1 -j 1``, with trapezoidal integration and steps of up
+to 10 ns, are given in the following table. The run took 20.8 minutes of
+wall time on a machine shared with other runs.
+
+======================================= ============
+Figure                                  tt
+======================================= ============
+ctrl_match (eocs compared)              1 (4)
+total_mw                                1.977 mW
+analog_mw (VDDA)                        1.761 mW
+reference_mw (vrefp)                    0.206 mW
+controller_mw (transistor controller)   9.5 uW
+drivers_mw (switch buffers, level_down) 0.7 uW
+======================================= ============
+
+Window of three eocs
+--------------------
+
+The first window ran from edge 11 to edge 27. Conversion 0 starts from
+idle, where sample is already high, and eoc of conversion 3 rises on
+edge 27 and falls on edge 28, so the window held only three rises and
+falls of eoc and of the data lines of the four conversions. The window now
+starts half a period after edge 12 and ends half a period after edge 28,
+and the run stops there.
+
+Controller that nothing checked
+-------------------------------
+
+The transistor controller ran beside the d_cosim controller, but no figure
+compared them, so its 9 uW could have come from a controller that does not
+convert, and a change of time step or integration could have broken it
+unseen. ctrl_match now checks it in every run, as described above, and the
+run with trapezoidal integration and 10 ns steps gave 1 with four eocs on
+each side. Runs of the controller alone beside d_cosim with other time
+steps (trap at 1 and 5 ns, gear at 1 and 10 ns) were started to find where
+it breaks, but were stopped unfinished, so no cause is isolated yet.
+
+Floating pins from the converter
+--------------------------------
+
+sim/power/ctrl_spice.py gave an unconnected node to any kit pin that the
+mapped netlist left out, so a renamed or dropped pin would have left a
+floating input in the deck. It now stops with an error when the pins of an
+instance differ from those of the kit cell, when a pin carries more than
+one bit, when a port or pin is tied to an undefined constant, and when an
+output reaches no cell. tests/test_ctrl_spice.py checks each case on a
+two-cell netlist.
 
 Gear stopped on a clock edge
 ----------------------------
@@ -67,3 +130,14 @@ the controller moved the stop only to 5.750 us. With 2 ns edges and
 trapezoidal integration the run reached its end in 17.8 minutes, with a
 total of 1.97 mW (analog 1.76 mW, reference 0.21 mW, controller 9 uW,
 switch buffers and level_down 1 uW). The bench keeps these settings.
+
+Longer steps stop the transistor controller
+-------------------------------------------
+
+The sweep's remedy for run time, steps of up to 50 ns, was tried here
+too (``signoff sim signoff/lairs.toml power --corner tt --out
+build/scratch/ctl/pw2 -j 1``). The run stopped at 4.125 us, on clock edge
+16, with ``Timestep too small`` at xctrl.cycle0, and printed ctrl_match = 0
+and no power. The bench keeps the 10 ns limit, and its run time is still
+about 20 minutes. The cause at that edge was not isolated.
+

@@ -48,11 +48,56 @@ settings was stopped after 30 CPU-minutes. The default reltol of 1e-3 is
 no remedy, since the run then stops at 4.1 us with "timestep too small".
 
 In the whole ``signoff run`` at commit d21042c each sweep took 18 to 22
-CPU-minutes, which is still over the 16 that the LAIRS architecture
-allows (section 7, Run time). This design
-failure is open. Most of the time goes into the PSP transistors and the
-r3_cmc ladder units at about 20 ms a time step, and the remaining remedies
-are fewer saved nodes than the 28 of now and slower clock edges.
+CPU-minutes, which is over the 16 that the LAIRS architecture allows
+(section 7, Run time). A run with ``rusage all`` showed where the time
+goes. Of the analysis time, 84 % is the loading of the PSP and r3_cmc
+models, at about 5 ms an iteration on 8153 equations, and 24 % of all
+time points were rejected. Most accepted points are steps of 10 ps to
+1 ns in the first 20 ns after a clock edge, where the switch drives,
+level shifters and phase generator move, while the start-up and the idle
+gap hold only 4 % of the points. The remedies are therefore the
+integration method and the largest step, not the bench's length.
+
+The settings were compared on the first 5.25 us of the sweep at tt (two
+conversions), on copies of the run folder of ``signoff sim
+signoff/lairs.toml sweep --corner tt --out build/scratch/ctl/sw0 -j 1``
+with the stop time shortened and ``ngspice -b run.sp``. Each copy was
+compared with two reference runs at reltol 1e-5 (gear and trap, which
+agree within 0.18 ns) by the largest shift of any level_down edge after the
+first sampling edge, 45 edges in all. The results are given in the
+following table.
+
+======================== ========== ================= ==================
+Settings                 CPU time   Points accepted,  Largest edge shift
+                                    rejected          from the references
+======================== ========== ================= ==================
+gear, steps to 10 ns     115 s      4005, 1239        1.10 to 1.28 ns
+gear, steps to 50 ns     118 s      3731, 1237        1.14 to 1.33 ns
+trap, steps to 10 ns     97 s       not counted       0.24 to 0.43 ns
+trap, steps to 50 ns     71 s       2799, 870         0.24 to 0.43 ns
+======================== ========== ================= ==================
+
+Trapezoidal integration is both faster and closer to the references than
+gear at the same reltol, and with it the 50 ns limit on the step pays off.
+The deck now uses ``.options klu method=trap`` with ``.tran 10n ... 0 50n
+uic``. Every saved vector that the code reader needs is still written.
+
+The whole sweep at tt, on the same copies of the netlists and run with
+``/usr/bin/time ngspice -b run.sp``, took 22.7 CPU-minutes before (1363 s)
+and 15.4 CPU-minutes after (927 s, 32487 points accepted and 12107
+rejected). Both gave 0 wrong codes with the same 32 codes, and the capture
+slack moved from 177.7 to 172.4 ns. The largest shift of a level_down edge
+between the two whole runs was 5.3 ns, on a slow decision. Then ``signoff
+sim signoff/lairs.toml sweep --corner tt --out build/scratch/ctl/sw1 -j 1``
+with the netlists of that time (a changed comparator and ladder row)
+took 14.3 minutes at 4 MHz and 15.2 minutes at 6 MHz of wall time, with
+0 wrong codes and 183.5 and 104.2 ns of capture slack. At ff_cold and
+6 MHz (``signoff sim signoff/lairs.toml sweep --corner ff_cold --out
+build/scratch/ctl/sw_ff -j 1``) the new settings gave 0 wrong codes and
+116.8 ns of capture slack in 15.1 minutes of wall time. The sweep now
+meets the 16 CPU-minutes, with little margin for the extracted comparator.
+ff_cold at 4 MHz, ss_hot and ss_cold were not run with the new settings
+when this was written.
 
 Double run in batch mode
 ------------------------
@@ -145,3 +190,39 @@ and vrefn. With both changes the sweep at ff_cold converts all 32 codes
 at 4 and 6 MHz, with 186.5 and 103.2 ns of capture slack. The residual error at high inputs after coarse saturation is
 not covered by the offset bench, which auto-zeroes at 0.6 V and never
 saturates, so it is a case for the model's comparator parameters.
+
+Systematic transition error
+---------------------------
+
+The transitions bench runs lairs_top with the controller in d_cosim over
+17 conversions. The first warms up at a code centre and is not judged.
+The others sit about 0.5 and 1 mV below and above transitions 8, 72, 128
+(a row boundary) and 247, and the post script reads each input's real
+distance from its transition at the converter's pins. A code on the right
+side bounds the transition on that side, so each transition is bracketed.
+The bench is run by ``make transitions CORNER=NAME``, which calls
+``signoff sim signoff/lairs.toml transitions --corner NAME``, and it is
+not part of CI. One run takes about 20 CPU-minutes.
+
+The brackets of the nominal schematic, after the auto-zero switches were
+made smaller (see the comparator design notes), are given in the
+following table. A negative error is an early transition. Every one of
+the 16 judged codes was right at every corner.
+
+=========  =================  =================  =================  =================
+Corner     transition 8       transition 72      transition 128     transition 247
+=========  =================  =================  =================  =================
+tt         -0.660 to +0.340   -0.575 to +0.425   -0.500 to +0.500   -0.341 to +0.659
+ss_hot     -0.525 to +0.475   -0.512 to +0.488   -0.500 to +0.500   -0.475 to +0.525
+ss_cold    -0.524 to +0.476   -0.511 to +0.489   -0.500 to +0.500   -0.477 to +0.523
+ff_cold    -0.672 to +0.328   -0.580 to +0.420   -0.500 to +0.500   -0.329 to +0.671
+=========  =================  =================  =================  =================
+
+The tt and ff_cold runs placed their inputs without the drop of the
+ladder current across the reference's 1 Ohm pins, so their points landed
+up to 0.17 mV away from 0.5 mV. The deck now corrects for that drop, and
+the ss_hot and ss_cold runs used the corrected deck. At every corner the
+transitions therefore lie within about 0.5 mV, and the offset bench puts
+the nominal shift at 0.02 to 0.07 mV. The tt and ff_cold runs with the
+corrected deck were not run yet, so a bound of exactly 0.5 mV at those
+corners is not shown.

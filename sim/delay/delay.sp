@@ -1,6 +1,10 @@
 * ----------------------------------------------------------------------
-* delay.sp    Comparator decision delay and saturation recovery
+* delay.sp    Comparator decision and saturation recovery in the core
 * ----------------------------------------------------------------------
+
+.include $ROOT/design/ladder/ladder.spice
+.include $ROOT/design/bank/bank.spice
+.include $ROOT/design/core/core.spice
 
 * ----------------------------------------------------------------------
 * Parameters
@@ -8,94 +12,108 @@
 
 .param per    = 250n
 .param tconv  = '4*per'
-.param tedge  = 1n
-.param gap    = 8n
-.param tentry = 10n
-.param tmove  = 20n
-.param rphase = 1k
-.param rtap   = 2k
-.param cnext  = 10f
+.param tedge  = 100p
+.param tramp  = 200n
+.param tidle  = 3u
+.param vref   = 1.2
 .param od     = 1m
 
-* Phase edges inside one conversion
-.param taz1 = 'per + tentry'
-.param taz2 = 'taz1 + gap'
-.param tsmp = 'taz1 + 2*gap'
-.param tcmp = 'taz1 + 3*gap'
-.param tfin = '2*per'
-.param topn = 'tconv + tentry'
-.param tbak = 'topn + gap'
+* Conversion k starts at t0(k) with cycle 0. Sample falls one period
+* later, and the reference lines move into the selected row after two.
+.func  t0(k)    'tidle + k*tconv'
+.func  tcoarse(k) 't0(k) + per'
+.func  tfine(k)   't0(k) + 2*per'
 
-* Conversion 1 decides 1 mV in the coarse step. Conversions 2 and 3
-* saturate in the coarse step and then decide 1 mV of the other sign.
-.param vin1 = 0.6
-.param vin2 = 1.1
-.param vin3 = 0.075
-.param vc1  = 'vin1 + od'
-.param vc2  = 0.075
-.param vc3  = 1.125
-.param vf1  = 'vin1 - od'
-.param vf2  = 'vin2 + od'
-.param vf3  = 'vin3 - od'
+* Conversion 0 decides 1 mV on coarse line 1 (tap 16). Conversion 1
+* saturates line 1 far below the input and then decides 1 mV on tap 241
+* in row 15. Conversion 2 saturates line 15 far above the input and then
+* decides 1 mV on tap 15 in row 0. Conversion 3 repeats conversion 1 in
+* row 11, where the ladder settles slowest (tap 177).
+.param tap0 = 16
+.param tap1 = 241
+.param tap2 = 15
+.param tap3 = 177
+.param band = 'vref/256/10'
 
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
 
-Vdda   vdda   0  {vdd}
+* The supplies ramp up from zero and the run starts from that state (uic),
+* as in the sweep.
+Vdda   vdda   0  pwl(0 0 {tramp} {vdd})
 Vssa   vssa   0  0
-Vddd   vddd   0  {vddd}
+Vddd   vddd   0  pwl(0 0 {tramp} {vddd})
+Vssd   vssd   0  0
+Vrefp  refp   0  pwl(0 0 {tramp} {vref})
+Vrefn  refn   0  0
+Rrefp  refp   vrefp  1
+Rrefn  refn   vrefn  1
 
-* Input changes half way through the fine step, while S1 is open
-Vin    src    0  pwl(0 {vin1}
-+                    {tconv - per}    {vin1}  {tconv - per + tedge}    {vin2}
-+                    {2*tconv - per}  {vin2}  {2*tconv - per + tedge}  {vin3})
+* Input set from the reference pins, so that the overdrive is exact at
+* the taps. It changes half way through the fine step before, while S1
+* is open.
+Vtap   tap    0  pwl(0 {tap0}
++                    {t0(0) + 2.5*per} {tap0}  {t0(0) + 2.5*per + 1n} {tap1}
++                    {t0(1) + 2.5*per} {tap1}  {t0(1) + 2.5*per + 1n} {tap2}
++                    {t0(2) + 2.5*per} {tap2}  {t0(2) + 2.5*per + 1n} {tap3})
+Vsign  sign   0  pwl(0 -1
++                    {t0(1) + 2.5*per} -1  {t0(1) + 2.5*per + 1n} 1
++                    {t0(2) + 2.5*per}  1  {t0(2) + 2.5*per + 1n} -1)
+Bin    src    0  v = v(vrefn) + (v(vrefp) - v(vrefn))*v(tap)/256 + {od}*v(sign)
 Rin    src    vin  1k
 
-* Reference line, coarse tap through cycle 1 and fine tap from cycle 2
-Vref   rsrc   0  pwl(0 {vc1}
-+                    {tfin}            {vc1}  {tfin + tmove}            {vf1}
-+                    {tconv}           {vf1}  {tconv + tmove}           {vc2}
-+                    {tconv + tfin}    {vc2}  {tconv + tfin + tmove}    {vf2}
-+                    {2*tconv}         {vf2}  {2*tconv + tmove}         {vc3}
-+                    {2*tconv + tfin}  {vc3}  {2*tconv + tfin + tmove}  {vf3})
-Rref   rsrc   vref  {rtap}
-
-* vcm divider and tail bias as in the bank
-Rcmt   vdda   vcm   80k
-Rcmb   vcm    vssa  80k
-Ccm    vcm    vssa  5p
-Ibias  vdda   vbn   6u
-Xbias  vbn    vbn   vssa  vssa  sg13_hv_nmos w=2u l=2u ng=1 m=1
-
-* Phases, high while closed, in the order of phase_gen
-Vaz1   paz1   0  pulse({vdd} 0 {taz1} {tedge} {tedge} {tbak - taz1} {tconv})
-Vaz1n  paz1n  0  pulse(0 {vdd} {taz1} {tedge} {tedge} {tbak - taz1} {tconv})
-Vaz2   paz2   0  pulse({vdd} 0 {taz2} {tedge} {tedge} {tbak - taz2} {tconv})
-Vaz2n  paz2n  0  pulse(0 {vdd} {taz2} {tedge} {tedge} {tbak - taz2} {tconv})
-Vsmp   psmp   0  pulse({vdd} 0 {tsmp} {tedge} {tedge} {tbak - tsmp} {tconv})
-Vcmp   pcmp   0  pulse(0 {vdd} {tcmp} {tedge} {tedge} {topn - tcmp} {tconv})
-Raz1   paz1   az1    {rphase}
-Raz1n  paz1n  az1_n  {rphase}
-Raz2   paz2   az2    {rphase}
-Raz2n  paz2n  az2_n  {rphase}
-Rsmp   psmp   smp    {rphase}
-Rcmp   pcmp   cmp    {rphase}
+* Controller outputs as lairs_ctrl gives them through its d_cosim bridge:
+* sample high in cycle 0 and while idle, allow low and one row selected
+* in cycles 2 and 3.
+Vsample  sample_c  0  pwl(0 0 {tramp} {vddd}
++   {tcoarse(0)} {vddd} {tcoarse(0) + tedge} 0  {t0(1)} 0 {t0(1) + tedge} {vddd}
++   {tcoarse(1)} {vddd} {tcoarse(1) + tedge} 0  {t0(2)} 0 {t0(2) + tedge} {vddd}
++   {tcoarse(2)} {vddd} {tcoarse(2) + tedge} 0  {t0(3)} 0 {t0(3) + tedge} {vddd}
++   {tcoarse(3)} {vddd} {tcoarse(3) + tedge} 0  {t0(4)} 0 {t0(4) + tedge} {vddd})
+Vallow   allow_c   0  pwl(0 0 {tramp} {vddd}
++   {tfine(0)} {vddd} {tfine(0) + tedge} 0  {t0(1)} 0 {t0(1) + tedge} {vddd}
++   {tfine(1)} {vddd} {tfine(1) + tedge} 0  {t0(2)} 0 {t0(2) + tedge} {vddd}
++   {tfine(2)} {vddd} {tfine(2) + tedge} 0  {t0(3)} 0 {t0(3) + tedge} {vddd}
++   {tfine(3)} {vddd} {tfine(3) + tedge} 0  {t0(4)} 0 {t0(4) + tedge} {vddd})
+Vrow0    row0_c    0  pwl(0 0
++   {tfine(0)} 0 {tfine(0) + tedge} {vddd}  {t0(1)} {vddd} {t0(1) + tedge} 0
++   {tfine(2)} 0 {tfine(2) + tedge} {vddd}  {t0(3)} {vddd} {t0(3) + tedge} 0)
+Vrow15   row15_c   0  pwl(0 0
++   {tfine(1)} 0 {tfine(1) + tedge} {vddd}  {t0(2)} {vddd} {t0(2) + tedge} 0)
+Vrow11   row11_c   0  pwl(0 0
++   {tfine(3)} 0 {tfine(3) + tedge} {vddd}  {t0(4)} {vddd} {t0(4) + tedge} 0)
 
 * ----------------------------------------------------------------------
-* DUT
+* Buffers and wires, as in lairs_top
 * ----------------------------------------------------------------------
 
-Xdut   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out  comparator
-Xshift vddd vssa out dout  level_down
-Cnext  dout   vssa  {cnext}
+Xbuf_sample  sample_d   sample_c  vddd vssd sg13g2_buf_4
+Xbuf_allow   allow_d    allow_c   vddd vssd sg13g2_buf_4
+Xbuf_row0    rowsel0_d  row0_c    vddd vssd sg13g2_buf_4
+Xbuf_row11   rowsel11_d row11_c   vddd vssd sg13g2_buf_4
+Xbuf_row15   rowsel15_d row15_c   vddd vssd sg13g2_buf_4
+Cwire_sample    sample_d    vssd  30f
+Cwire_allow     allow_d     vssd  30f
+Cwire_rowsel0   rowsel0_d   vssd  30f
+Cwire_rowsel11  rowsel11_d  vssd  30f
+Cwire_rowsel15  rowsel15_d  vssd  30f
+
+* The other rows stay deselected.
+Xcore  vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d
++      rowsel0_d vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd rowsel11_d vssd vssd vssd rowsel15_d
++      dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 core
+
+* Distance of line 1 from tap 177
+Bsettle  settle  0  v = abs(v(xcore.ref1) - v(vrefn) - (v(vrefp) - v(vrefn))*{tap3}/256)
 
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
 
-.tran 0.2n {3*tconv}
-.save v(cmp) v(out) v(dout)
+.options klu
+.tran 1n {t0(4)} uic
+.save v(xcore.cmp) v(xcore.rowsel11) v(dn1) v(dn15) v(settle)
 
 .control
 run
@@ -106,19 +124,29 @@ quit
 * Measures
 * ----------------------------------------------------------------------
 
-* Coarse, 1 mV below the input, from S2 closing
-.meas tran t_close  when v(cmp)='vdd/2' rise=1
-.meas tran t_coarse when v(dout)='vddd/2' rise=1 td='tcmp'
+* Coarse, 1 mV above the input, from S2 closing
+.meas tran t_close  when v(xcore.cmp)='vdd/2' rise=1 td={tcoarse(0)}
+.meas tran t_coarse when v(dn1)='vddd/2' rise=1 td={tcoarse(0)}
 .meas tran delay_ns param='(t_coarse - t_close)*1e9'
 
-* Coarse far above and far below the input, then 1 mV the other way
-.meas tran coarse_below  find v(dout) at='tconv + tfin - 5n'
-.meas tran coarse_above  find v(dout) at='2*tconv + tfin - 5n'
-.meas tran t_fine_up  when v(dout)='vddd/2' rise=1 td='tconv + tfin'
-.meas tran t_fine_dn  when v(dout)='vddd/2' fall=1 td='2*tconv + tfin'
-.meas tran recovery_up_ns param='(t_fine_up - tconv - tfin)*1e9'
-.meas tran recovery_dn_ns param='(t_fine_dn - 2*tconv - tfin)*1e9'
-.meas tran recovery_ns    param='max(recovery_up_ns, recovery_dn_ns)'
-.meas tran coarse_ok      param='(coarse_below < vddd/2)*(coarse_above > vddd/2)'
+* Saturated in the coarse step, then 1 mV the other way in the fine step,
+* timed from the row select edge at the buffer input
+.meas tran coarse_below  find v(dn1)  at={tfine(1) - 5n}
+.meas tran coarse_above  find v(dn15) at={tfine(2) - 5n}
+.meas tran t_fine_up  when v(dn1)='vddd/2'  rise=1 td={tfine(1)}
+.meas tran t_fine_dn  when v(dn15)='vddd/2' fall=1 td={tfine(2)}
+.meas tran t_fine_mid when v(dn1)='vddd/2'  rise=1 td={tfine(3)}
+.meas tran recovery_up_ns  param='(t_fine_up - tfine(1))*1e9'
+.meas tran recovery_dn_ns  param='(t_fine_dn - tfine(2))*1e9'
+.meas tran recovery_mid_ns param='(t_fine_mid - tfine(3))*1e9'
+.meas tran recovery_ns     param='max(max(recovery_up_ns, recovery_dn_ns), recovery_mid_ns)'
+.meas tran coarse_mid      find v(dn1)  at={tfine(3) - 5n}
+.meas tran coarse_ok       param='(coarse_below < vddd/2)*(coarse_above > vddd/2)*(coarse_mid < vddd/2)'
+
+* Line 1 within 0.1 LSB of tap 177, from the row switch gate at half
+* swing. The run ends with that fine step, so the last entry counts.
+.meas tran t_row11     when v(xcore.rowsel11)='vdd/2' rise=1 td={tfine(3)}
+.meas tran t_settled   when v(settle)={band} fall=last
+.meas tran ladder_settle_ns param='(t_settled - t_row11)*1e9'
 
 .end

@@ -2,6 +2,10 @@
 * noise.sp    Input-referred comparator noise, compare state
 * ----------------------------------------------------------------------
 
+* level_down is included here so that the deck also runs where the
+* comparator is the only listed cell.
+.include $ROOT/build/netlist/level_down.spice
+
 * ----------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------
@@ -69,9 +73,9 @@ Cout   out    vssa  5f
 
 * The floating gates hold their auto-zero levels through noiseless
 * 100 MOhm resistors, which must beat the leakage of the open switches at
-* 125 C. The kT/C of the gates is added below, and the high-pass that the
-* resistors form with C1 lies near 3 kHz, well below flow. The resistors
-* reach the inner nets by their flattened names.
+* 125 C. The noise sampled on the gates is added below, and the high-pass
+* that the resistors form with C1 lies near 3 kHz, well below flow. The
+* resistors reach the inner nets by their flattened names.
 Vhinv  hinv   0  0
 Vhnon  hnon   0  0
 Vhx    hx     0  0
@@ -88,6 +92,10 @@ XCm2   nc2    vssa  cap_cmim  w=10u  l=10u  m=1
 * Temperature in C as a node voltage
 Btemp  tcel   0  v=temper
 
+* Charge left on C1 against that on C1b when S3 and S3b open, as a
+* voltage. It drives nothing.
+Bheld  held   0  v=v(xdut.ginv) - v(xdut.cin) - v(xdut.gnon)
+
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
@@ -97,8 +105,11 @@ Btemp  tcel   0  v=temper
 
 * ngspice has no periodic noise analysis. The figure is an estimate: the
 * .noise of the held compare state, integrated from flow to fhigh at the
-* preamp output and referred to vref by the gain at flow, plus the kT/C
-* of the two sampling steps.
+* preamp output and referred to vref by the gain at flow, plus the noise
+* sampled at the end of auto-zero. For the first stage that is the .noise
+* of the auto-zero state across C1 against C1b over the same band, which
+* holds the closed preamp loop's own noise as well as the switches'. For
+* the second stage it is the kT/C of C2 referred through the preamp.
 .control
 op
 let hold_inv = v(xdut.ginv)
@@ -111,6 +122,10 @@ set tkelvin = $&tkelvin
 alter vhinv dc = hold_inv
 alter vhnon dc = hold_non
 alter vhx   dc = hold_x
+
+noise v(held) vref dec 20 $&flowc $&fhighc
+let held_sq = onoise_total^2
+set held_sq = $&held_sq
 
 alter vaz1  dc = 0
 alter vaz1n dc = vddc
@@ -137,12 +152,10 @@ set c2     = $&c2
 noise v(xdut.po) vref dec 20 $&flowc $&fhighc
 let kt = kboltz*$tkelvin
 let noise_thermal_mv_rms = 1e3*onoise_total/$a_pre
-* The charge trapped on C1 is referred to the input by C1 alone. The
-* Miller capacitance of M2 attenuates signal and trapped charge alike in
-* the compare state, and is bypassed while S3 holds po at the gate.
-let ktc_sq = 2*kt/$c1 + kt/($c2*$a_pre^2)
-let noise_ktc_mv_rms = 1e3*sqrt(ktc_sq)
-let noise_mv_rms = sqrt(noise_thermal_mv_rms^2 + noise_ktc_mv_rms^2)
+let noise_sample_mv_rms  = 1e3*sqrt($held_sq)
+let noise_c2_mv_rms      = 1e3*sqrt(kt/($c2*$a_pre^2))
+let noise_ktc1_mv_rms    = 1e3*sqrt(2*kt/$c1)
+let noise_mv_rms = sqrt(noise_thermal_mv_rms^2 + noise_sample_mv_rms^2 + noise_c2_mv_rms^2)
 let temp_c = $tkelvin - 273.15
 let c1_pf = 1e12*$c1
 let c2_pf = 1e12*$c2
@@ -150,7 +163,8 @@ let gate_divider   = $d_gate
 let preamp_gain_db = db($a_pre)
 
 print temp_c c1_pf c2_pf gate_divider preamp_gain_db
-print noise_thermal_mv_rms noise_ktc_mv_rms noise_mv_rms
+print noise_ktc1_mv_rms
+print noise_thermal_mv_rms noise_sample_mv_rms noise_c2_mv_rms noise_mv_rms
 quit
 .endc
 

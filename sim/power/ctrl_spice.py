@@ -42,6 +42,8 @@ def main():
         width = len(port["bits"])
         for index, bit in enumerate(port["bits"]):
             node = flat_name(re.sub(r"\W", "_", name), index, width)
+            if not isinstance(bit, int):
+                sys.exit(f"ctrl_spice: port bit {node} is the constant '{bit}'")
             nets.setdefault(bit, node)
             order.append(node)
     for name, net in module["netnames"].items():
@@ -53,6 +55,8 @@ def main():
 
     def node(bit):
         if isinstance(bit, str):
+            if bit not in CONSTANT:
+                sys.exit(f"ctrl_spice: constant '{bit}' has no supply")
             return CONSTANT[bit]
         return nets.setdefault(bit, f"n{bit}")
 
@@ -64,15 +68,28 @@ def main():
         if kind not in ports:
             sys.exit(f"ctrl_spice: {kind} is not a kit cell")
         used[kind] = used.get(kind, 0) + 1
+        connections = cell["connections"]
+        signals = [pin for pin in ports[kind] if pin not in SUPPLY]
+        if sorted(connections) != sorted(signals):
+            sys.exit(f"ctrl_spice: {name} ({kind}) connects {sorted(connections)}, "
+                     f"the kit cell has {signals}")
         pins = []
         for pin in ports[kind]:
             if pin in SUPPLY:
                 pins.append(SUPPLY[pin])
+            elif len(connections[pin]) != 1:
+                sys.exit(f"ctrl_spice: {name} pin {pin} has {len(connections[pin])} bits")
             else:
-                bits = cell["connections"].get(pin)
-                pins.append(node(bits[0]) if bits else f"nc{count}_{pin}")
+                pins.append(node(connections[pin][0]))
         lines.append(f"X{count} " + " ".join(pins) + f" {kind}")
     lines.append(f".ends {top_name}")
+
+    # An output that no cell drives would float in the deck.
+    reached = {bit for cell in module["cells"].values()
+               for bits in cell["connections"].values() for bit in bits}
+    for name, port in module["ports"].items():
+        if port["direction"] != "input" and not set(port["bits"]) <= reached:
+            sys.exit(f"ctrl_spice: output {name} reaches no cell")
 
     print("\n".join(lines))
     for kind in sorted(used):

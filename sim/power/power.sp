@@ -23,16 +23,19 @@
 
 * Clock edge n rises at (n + 0.5) periods. Start is seen on edge 9, so
 * conversion k samples on edge 12 + 4k and its data is taken on edge
-* 15 + 4k. The four conversions fill edges 11 to 27 back to back.
+* 15 + 4k. The window runs from the middle of conversion 0's coarse step
+* to the middle of conversion 4's, so every edge of a conversion (sample,
+* coarse and fine capture, row select, eoc rise and fall) falls in it
+* exactly four times. Conversions 0 to 3 end inside the run.
 .param first = 8
 .func  edge(n)   '(n + 0.5)*per'
 .func  smpl(k)   'edge(first + 4 + 4*k)'
 .func  centre(c) '(c + 0.5)*lsb'
 .func  change(k) 'smpl(k - 1) + 1.5*per'
 
-.param tbegin = 'edge(first + 3)'
-.param tend   = 'edge(first + 19)'
-.param tstop  = 'tend + per/2'
+.param tbegin = 'smpl(0) + per/2'
+.param tend   = 'smpl(4) + per/2'
+.param tstop  = 'tend'
 
 * ----------------------------------------------------------------------
 * Sources
@@ -135,12 +138,13 @@ Xload_row15   rowsel15_l  rowsel15_c  vddd_load vssd sg13g2_buf_4
 * Analysis
 * ----------------------------------------------------------------------
 
-* Time step and solver as in the sweep. Gear stopped at clock edges in
-* the transistor controller, so this bench integrates with trap; it only
-* averages supply currents.
+* Gear stopped at clock edges in the transistor controller, and so did
+* trap with steps of up to 50 ns, so the steps stay at the print step.
 .options klu method=trap
 .tran 10n {tstop} uic
 .save vdda#branch vddd#branch vrefp#branch vctrl#branch
++     v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++     v(qeoc) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 * ----------------------------------------------------------------------
 * Measures
@@ -157,9 +161,51 @@ Xload_row15   rowsel15_l  rowsel15_c  vddd_load vssd sg13g2_buf_4
 .meas tran controller_mw param='-i_vctrl*vddd*1e3'
 .meas tran total_mw      param='analog_mw + drivers_mw + reference_mw + controller_mw'
 
+* ----------------------------------------------------------------------
+* Controller agreement
+* ----------------------------------------------------------------------
+
+* Both controllers must raise eoc exactly once for each of the four
+* conversions, and at the middle of every eoc of the d_cosim controller
+* the transistor controller must hold eoc high and the same eight bits,
+* each clear of its threshold by a third of it.
+.csparam threshold   = 'vddd/2'
+.csparam margin      = 'vddd/6'
+.csparam half_period = 'per/2'
+.csparam conversions = 4
+
 .control
 set xtrtol=7
 run
+
+let cosim_high = v(eoc) gt threshold
+let gates_high = v(qeoc) gt threshold
+let last       = length(cosim_high) - 1
+let before     = last - 1
+let cosim_rise = cosim_high[1,$&last] gt cosim_high[0,$&before]
+let gates_rise = gates_high[1,$&last] gt gates_high[0,$&before]
+let ctrl_eocs  = floor(mean(cosim_rise)*length(cosim_rise) + 0.5)
+let gates_eocs = floor(mean(gates_rise)*length(gates_rise) + 0.5)
+let ctrl_match = (ctrl_eocs eq conversions) and (gates_eocs eq conversions)
+
+if ctrl_match
+  let number = 1
+  repeat $&conversions
+    meas tran eoc_rise when v(eoc)=$&threshold rise=$&number
+    let middle = eoc_rise + half_period
+    meas tran gates_eoc find v(qeoc) at=$&middle
+    let ctrl_match = ctrl_match and (gates_eoc gt threshold + margin)
+    foreach bit 0 1 2 3 4 5 6 7
+      meas tran cosim_bit find v(d$bit) at=$&middle
+      meas tran gates_bit find v(q$bit) at=$&middle
+      let ctrl_match = ctrl_match and (abs(gates_bit - threshold) gt margin)
+      let ctrl_match = ctrl_match and ((cosim_bit gt threshold) eq (gates_bit gt threshold))
+    end
+    let number = number + 1
+  end
+end
+
+print ctrl_eocs gates_eocs ctrl_match
 quit
 .endc
 

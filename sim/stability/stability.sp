@@ -23,26 +23,26 @@ XMS1    vin   smp    cin   vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
 XMS2    vref  cmp    cin   vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
 XC1     ginv  cin    cap_cmim  w=18u  l=18u  m=1
 XC1b    gnon  vssa   cap_cmim  w=18u  l=18u  m=1
-XMS3    po    az1    ginv  vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
-XMS3d   ginv  az1_n  ginv  vssa  sg13_hv_nmos  w=1u    l=0.45u  ng=1  m=1
-XMS3p   po    az1_n  ginv  vdda  sg13_hv_pmos  w=3u    l=0.4u   ng=1  m=1
-XMS3pd  ginv  az1    ginv  vdda  sg13_hv_pmos  w=1.5u  l=0.4u   ng=1  m=1
-XMS3b   vcm   az1    gnon  vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
-XMS3bd  gnon  az1_n  gnon  vssa  sg13_hv_nmos  w=1u    l=0.45u  ng=1  m=1
-XMS3bp  vcm   az1_n  gnon  vdda  sg13_hv_pmos  w=3u    l=0.4u   ng=1  m=1
-XMS3bpd gnon  az1    gnon  vdda  sg13_hv_pmos  w=1.5u  l=0.4u   ng=1  m=1
+XMS3    po    az1    ginv  vssa  sg13_hv_nmos  w=0.6u  l=0.45u  ng=1  m=1
+XMS3d   ginv  az1_n  ginv  vssa  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  m=1
+XMS3p   po    az1_n  ginv  vdda  sg13_hv_pmos  w=0.9u  l=0.4u   ng=1  m=1
+XMS3pd  ginv  az1    ginv  vdda  sg13_hv_pmos  w=0.45u l=0.4u   ng=1  m=1
+XMS3b   vcm   az1    gnon  vssa  sg13_hv_nmos  w=0.6u  l=0.45u  ng=1  m=1
+XMS3bd  gnon  az1_n  gnon  vssa  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  m=1
+XMS3bp  vcm   az1_n  gnon  vdda  sg13_hv_pmos  w=0.9u  l=0.4u   ng=1  m=1
+XMS3bpd gnon  az1    gnon  vdda  sg13_hv_pmos  w=0.45u l=0.4u   ng=1  m=1
 XM1     mir   gnon   tail  vssa  sg13_hv_nmos  w=40u   l=1u     ng=4  m=1
 XM2     po    g2     tail  vssa  sg13_hv_nmos  w=40u   l=1u     ng=4  m=1
 XM3     mir   mir    vdda  vdda  sg13_hv_pmos  w=8u    l=2u     ng=2  m=1
 XM4     po    mir    vdda  vdda  sg13_hv_pmos  w=8u    l=2u     ng=2  m=1
 XM5     tail  vbn    vssa  vssa  sg13_hv_nmos  w=10u   l=2u     ng=1  m=1
 XC2     po    x      cap_cmim  w=10u  l=10u  m=1
-XM6     y     g6     vdda  vdda  sg13_hv_pmos  w=0.5u  l=2u     ng=1  m=1
-XM7     y     g6     vssa  vssa  sg13_hv_nmos  w=0.5u  l=4u     ng=1  m=1
+XM6     y     g6     vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u     ng=1  m=1
+XM7     y     g6     vssa  vssa  sg13_hv_nmos  w=0.5u  l=2u     ng=1  m=1
 XMS5    y     az2    x     vssa  sg13_hv_nmos  w=1u    l=0.45u  ng=1  m=1
 XMS5d   x     az2_n  x     vssa  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  m=1
-XM8     out   y      vdda  vdda  sg13_hv_pmos  w=0.5u  l=2u     ng=1  m=1
-XM9     out   y      vssa  vssa  sg13_hv_nmos  w=0.5u  l=4u     ng=1  m=1
+XM8     out   y      vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u     ng=1  m=1
+XM9     out   y      vssa  vssa  sg13_hv_nmos  w=0.5u  l=2u     ng=1  m=1
 .ends
 
 * ----------------------------------------------------------------------

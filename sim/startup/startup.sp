@@ -12,6 +12,9 @@
 .param vin   = 0.6
 .param band  = 0.01
 
+.csparam vddc  = 'vdd'
+.csparam bandc = 'band'
+
 * ----------------------------------------------------------------------
 * Bank load on vbn and vcm
 * ----------------------------------------------------------------------
@@ -83,46 +86,80 @@ Vddd2  vddd2  0  pwl(0 0 {tslow} {vddd})
 * ----------------------------------------------------------------------
 
 * Copy 0 sits on steady supplies and gives the final value of each node.
+* Copies 1 and 2 ramp their supplies.
 X0     vdda0 vddd0 vssa vbn0 vcm0  startup_cell
 X1     vdda1 vddd1 vssa vbn1 vcm1  startup_cell
 X2     vdda2 vddd2 vssa vbn2 vcm2  startup_cell
+X3     vdda0 vddd0 vssa vbn3 vcm3  startup_cell
 
-* Worst relative error of the probed nodes against copy 0
-Berr1  err1  0  v = max(max(abs(v(vbn1)-v(vbn0))/abs(v(vbn0)), abs(v(vcm1)-v(vcm0))/abs(v(vcm0))),
-+                      max(abs(v(x1.xcmp.ginv)-v(x0.xcmp.ginv))/abs(v(x0.xcmp.ginv)),
-+                          abs(v(x1.xcmp.x)-v(x0.xcmp.x))/abs(v(x0.xcmp.x))))
-Berr2  err2  0  v = max(max(abs(v(vbn2)-v(vbn0))/abs(v(vbn0)), abs(v(vcm2)-v(vcm0))/abs(v(vcm0))),
-+                      max(abs(v(x2.xcmp.ginv)-v(x0.xcmp.ginv))/abs(v(x0.xcmp.ginv)),
-+                          abs(v(x2.xcmp.x)-v(x0.xcmp.x))/abs(v(x0.xcmp.x))))
+* A ramp pulls the mirror gate below VDDA through the device capacitances,
+* which starts the reference without help. Copy 3 is released at t = 0
+* from the zero-current state on steady supplies, so only the start-up
+* branch can bring it up.
+.ic v(x3.xbias.vbp)={vdd} v(vbn3)=0
 
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
 
-.tran 10n {tstop} 0 100n
-.save v(vdda1) v(vdda2) v(err1) v(err2) v(vbn0) v(vcm0) v(vbn1) v(vcm1) v(vbn2) v(vcm2)
-+     v(x0.xcmp.ginv) v(x0.xcmp.x)
+* The run starts from the initial conditions (uic), since the operating
+* point of the ramped copies fails and ngspice's transient operating
+* point ignores .ic. Every copy is judged against the final state of
+* copy 0, read at the end of the run.
+.tran 10n {tstop} 0 100n uic
+.save v(vdda1) v(vdda2)
++     v(vbn0) v(vcm0) v(x0.xcmp.ginv) v(x0.xcmp.x)
++     v(vbn1) v(vcm1) v(x1.xcmp.ginv) v(x1.xcmp.x)
++     v(vbn2) v(vcm2) v(x2.xcmp.ginv) v(x2.xcmp.x)
++     v(vbn3) v(vcm3) v(x3.xcmp.ginv) v(x3.xcmp.x)
 
-* ----------------------------------------------------------------------
-* Measures
-* ----------------------------------------------------------------------
-
-.meas tran vbn_final   find v(vbn0)         at={tstop}
-.meas tran vcm_final   find v(vcm0)         at={tstop}
-.meas tran ginv_final  find v(x0.xcmp.ginv) at={tstop}
-.meas tran x_final     find v(x0.xcmp.x)    at={tstop}
-.meas tran t90_fast    when v(vdda1)='0.9*vdd' rise=1
-.meas tran t90_slow    when v(vdda2)='0.9*vdd' rise=1
-.meas tran tin_fast    when v(err1)={band} fall=last
-.meas tran tin_slow    when v(err2)={band} fall=last
-.meas tran settle_fast_us param='(tin_fast-t90_fast)*1e6'
-.meas tran settle_slow_us param='(tin_slow-t90_slow)*1e6'
-.meas tran settle_us      param='max(settle_fast_us, settle_slow_us)'
-
-* Quit after run, or batch mode runs the analysis again and every
-* param measure of the second pass fails.
 .control
 run
+
+* Final values
+let last       = length(time) - 1
+let vbn_final  = v(vbn0)[last]
+let vcm_final  = v(vcm0)[last]
+let ginv_final = v(x0.xcmp.ginv)[last]
+let x_final    = v(x0.xcmp.x)[last]
+let vbn_zero   = v(vbn3)[0]
+
+* Worst relative error of each copy
+let e1 = abs(v(vbn1)/vbn_final - 1)
+let e1 = 0.5*(e1 + abs(v(vcm1)/vcm_final - 1) + abs(e1 - abs(v(vcm1)/vcm_final - 1)))
+let e1 = 0.5*(e1 + abs(v(x1.xcmp.ginv)/ginv_final - 1) + abs(e1 - abs(v(x1.xcmp.ginv)/ginv_final - 1)))
+let e1 = 0.5*(e1 + abs(v(x1.xcmp.x)/x_final - 1) + abs(e1 - abs(v(x1.xcmp.x)/x_final - 1)))
+let e2 = abs(v(vbn2)/vbn_final - 1)
+let e2 = 0.5*(e2 + abs(v(vcm2)/vcm_final - 1) + abs(e2 - abs(v(vcm2)/vcm_final - 1)))
+let e2 = 0.5*(e2 + abs(v(x2.xcmp.ginv)/ginv_final - 1) + abs(e2 - abs(v(x2.xcmp.ginv)/ginv_final - 1)))
+let e2 = 0.5*(e2 + abs(v(x2.xcmp.x)/x_final - 1) + abs(e2 - abs(v(x2.xcmp.x)/x_final - 1)))
+let e3 = abs(v(vbn3)/vbn_final - 1)
+let e3 = 0.5*(e3 + abs(v(vcm3)/vcm_final - 1) + abs(e3 - abs(v(vcm3)/vcm_final - 1)))
+let e3 = 0.5*(e3 + abs(v(x3.xcmp.ginv)/ginv_final - 1) + abs(e3 - abs(v(x3.xcmp.ginv)/ginv_final - 1)))
+let e3 = 0.5*(e3 + abs(v(x3.xcmp.x)/x_final - 1) + abs(e3 - abs(v(x3.xcmp.x)/x_final - 1)))
+
+* Last time outside the band, and VDDA at 99 %. A copy that never
+* settles reads the end of the run.
+let tin_fast = vecmax(time*(e1 gt bandc))
+let tin_slow = vecmax(time*(e2 gt bandc))
+let tin_zero = vecmax(time*(e3 gt bandc))
+let t99_fast = vecmin(time + 1*(v(vdda1) lt 0.99*vddc))
+let t99_slow = vecmin(time + 1*(v(vdda2) lt 0.99*vddc))
+
+let settle_fast_us = 1e6*(tin_fast - t99_fast)
+let settle_slow_us = 1e6*(tin_slow - t99_slow)
+let settle_zero_us = 1e6*tin_zero
+let settle_us      = settle_fast_us
+if settle_slow_us > settle_us
+  let settle_us = settle_slow_us
+end
+if settle_zero_us > settle_us
+  let settle_us = settle_zero_us
+end
+
+print vbn_final vcm_final ginv_final x_final vbn_zero
+print t99_fast t99_slow tin_fast tin_slow tin_zero
+print settle_fast_us settle_slow_us settle_zero_us settle_us
 quit
 .endc
 

@@ -59,6 +59,8 @@ def read_raw(path):
     if len(data) != 8 * count * points:
         raise SweepError(f"{path}: {len(data)} data bytes, {8 * count * points} expected")
     table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.isfinite(table).all():
+        raise SweepError(f"{path}: data holds values that are not finite")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
@@ -93,6 +95,8 @@ def value_at(time, wave, when):
 
 def analyse(vectors):
     time = vector(vectors, "time")
+    if len(time) < 2 or (np.diff(time) < 0).any() or time[-1] <= time[0]:
+        raise SweepError("time runs backwards or does not advance")
     clock = vector(vectors, "clk")
     high = clock.max()
     if high <= 0:
@@ -132,10 +136,11 @@ def analyse(vectors):
             code |= int(level > threshold) << bit
 
         vin = float(value_at(time, source, sampled))
-        lsb = (value_at(time, top, sampled) - value_at(time, bottom, sampled)) / 256
+        vrefn = float(value_at(time, bottom, sampled))
+        lsb = (float(value_at(time, top, sampled)) - vrefn) / 256
         if lsb <= 0:
             raise SweepError(f"reference span is not positive at {sampled * 1e9:.1f} ns")
-        expected = int(np.clip(np.floor(vin / lsb), 0, 255))
+        expected = int(np.clip(np.floor((vin - vrefn) / lsb), 0, 255))
         rows.append((vin, code, expected))
 
         for start, capture in ((sampled, coarse), (coarse, fine)):

@@ -123,11 +123,19 @@ that halved it so far.
 ## 4 Use
 
 The project needs the tools `signoff`, `xschem`, `ngspice` (with d_cosim
-and vlnggen), `verilator`, `yosys` and Python 3 with NumPy and pytest, and
-the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off
-command and is not part of this repository. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-list in `signoff/pending`.
+and vlnggen), `verilator`, `yosys`, `magic`, `make`, a C++ compiler (`g++`, which
+vlnggen calls to build the controller library) and Python 3 with NumPy and
+pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the
+project's sign-off command and is not part of this repository. On a fresh
+machine, as root, the following lines install what the EDA tools do not
+bring. `.ci/run` runs the same lines.
+
+    apt-get update
+    apt-get install -y --no-install-recommends make g++ patch
+    python3 -m pip install pytest numpy
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the list in `signoff/pending`.
 
 The main job converts the 32 code centres of the sweep at the typical
 corner and prints each input, its code and the expected code.
