@@ -122,8 +122,9 @@ planted fault.
      - The drawn comparator gets a configuration of kind analog that holds
        offset (20 seeds) and noise to the same limits on its extracted
        netlist, with DRC and LVS.
-     - Not built yet. The configuration is listed in ``signoff/pending``
-       until the comparator is drawn.
+     - ``signoff/comparator.toml`` (offset with 20 seeds at four corners,
+       DRC, LVS), and the offset, noise and sweep rows of
+       ``signoff/lairs.toml``, which simulate the extracted comparator.
 
 3 Review of the first landing
 -----------------------------

@@ -42,4 +42,13 @@ phase_gen, phases      gap_max_ns          5.47            3.15            3.96 
 phase_gen, phases      overlap_ok          1               1               1               1
 ladder_row, ladder     ladder_settle_ns    31.2            25.2            not run         not run
 ladder_row, ladder     ladder_r_kohm       6.06            5.22            not run         not run
+comparator, offset     offset_mv, 2 seeds  0.30 to 0.43    0.30 to 0.43    not run         not run
+comparator, noise      noise_mv_rms        0.164 to 0.181  0.164 to 0.181  not run         not run
+comparator, stability  phase_margin_deg    75.4 to 80.4    75.4 to 80.4    not run         not run
 =====================  ==================  ==============  ==============  ==============  ==============
+
+The comparator rows give the range over both crossings, with the drawn
+comparator's extracted netlist (``signoff sim sim/crossings/crossings.toml
+offset noise stability --corner ff_hot_low,ss_cold_high --samples 2``).
+The stability bench carries its own copy of the comparator's schematic.
+The delay bench was not run at the crossings.

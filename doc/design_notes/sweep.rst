@@ -218,11 +218,47 @@ ss_cold    -0.524 to +0.476   -0.511 to +0.489   -0.500 to +0.500   -0.477 to +0
 ff_cold    -0.672 to +0.328   -0.580 to +0.420   -0.500 to +0.500   -0.329 to +0.671
 =========  =================  =================  =================  =================
 
-The tt and ff_cold runs placed their inputs without the drop of the
-ladder current across the reference's 1 Ohm pins, so their points landed
-up to 0.17 mV away from 0.5 mV. The deck now corrects for that drop, and
-the ss_hot and ss_cold runs used the corrected deck. At every corner the
-transitions therefore lie within about 0.5 mV, and the offset bench puts
-the nominal shift at 0.02 to 0.07 mV. The tt and ff_cold runs with the
-corrected deck were not run yet, so a bound of exactly 0.5 mV at those
-corners is not shown.
+The tt and ff_cold runs of that table placed their inputs without the
+drop of the ladder current across the reference's 1 Ohm pins, so their
+points landed up to 0.17 mV away from 0.5 mV. The deck now corrects for
+that drop. All four corners were run again on the corrected deck, after
+the second and third stages were shortened, with ``make transitions``
+(``signoff sim signoff/lairs.toml transitions --corner
+tt,ss_hot,ss_cold,ff_cold``, schematic comparator). Every judged code was
+right, and the largest bracket bound (error_bound_mv) is given in the
+following table.
+
+=========  ==============
+Corner     error_bound_mv
+=========  ==============
+tt         0.539
+ss_hot     0.525
+ss_cold    0.524
+ff_cold    0.555
+=========  ==============
+
+The bench brackets each transition between inputs about 0.5 mV apart, so
+it can show a bound near 0.5 mV but not below it. At tt and ff_cold the
+bound is 0.54 and 0.56 mV, so a nominal systematic error under 0.5 mV is
+not shown there. The attempts were the smaller auto-zero switches (from
+0.67 to 0.54 mV at tt, and 0.67 to 0.56 mV at ff_cold, against 1.7 mV
+before) and the correction of the reference drop in the deck. The offset
+bench puts the nominal shift from the switch charge at 0.02 to 0.07 mV,
+so the remaining bound is mostly the resolution of the bench.
+
+Mismatch on the whole converter
+-------------------------------
+
+``make sweep-mismatch`` runs the sweep with three mismatch draws (seeds 1
+to 3) at ss_hot and ff_cold, through ``sim/mismatch/mismatch.toml``. On
+the schematic comparator every one of the six runs converted all 32
+points, with the figures in the following table.
+
+=========  ===========  =============  ==================
+Corner     wrong_codes  code_error     capture_slack_ns
+=========  ===========  =============  ==================
+ss_hot     0, 0, 0      0 LSB          186.5 to 187.4
+ff_cold    0, 0, 0      0 LSB          209.0 to 209.5
+=========  ===========  =============  ==================
+
+The runs on the extracted comparator were not made.
