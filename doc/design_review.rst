@@ -198,7 +198,10 @@ circuit does, and are listed in the following table.
        one and never compared them, and ctrl_spice.py invented floating
        nodes for a missing pin.
      - The bench prints ctrl_match over every eoc, ctrl_spice.py fails on
-       a missing pin, and the power window covers whole conversions.
+       a missing pin, and the power window covers whole conversions. The
+       bench integrates with gear, since trapezoidal integration stopped
+       at the transistor controller's clock edges once the comparator was
+       extracted.
      - ctrl_match row at tt, and the tests of ctrl_spice.py.
    * - DR-17
      - medium

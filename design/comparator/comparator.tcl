@@ -274,9 +274,14 @@ proc nets {list what} {
 # take the tracks nearest the terminals that feed the channel, so that
 # no other stub crosses them. A supply track parts the held gates, the
 # other signals, the clocks and each swinging output from one another.
+# Above the top row the outputs of the later stages take the tracks
+# nearest the devices, which keeps their stubs short. Their tracks stay
+# at the right end of the row, clear of every held stub.
+set outputs_first {drains3}
+
 set channels {}
 proc channel {name y nets side {tap ""}} {
-    global channels pitch_track track held swinging clocks
+    global channels pitch_track track held swinging clocks outputs_first
     set groups {}
     foreach class [list $held signals $clocks] {
         set group {}
@@ -287,8 +292,14 @@ proc channel {name y nets side {tap ""}} {
         }
         if {[llength $group] > 0} {lappend groups $group}
     }
+    set outputs {}
     foreach net $nets {
-        if {$net in $swinging} {lappend groups [list $net]}
+        if {$net in $swinging} {lappend outputs [list $net]}
+    }
+    if {$name in $outputs_first} {
+        set groups [concat $outputs $groups]
+    } else {
+        set groups [concat $groups $outputs]
     }
     set shields {vssa vdda vssa:2 vdda:2 vssa:3 vdda:3}
     set order [lindex $groups 0]
@@ -325,33 +336,30 @@ proc extent {list} {
     return [list $down $up]
 }
 
+# One row of devices between its gate channel below and its source and
+# drain channel above
+proc stack {index y list tap spacing} {
+    global gap current
+    set y [channel gates$index $y [nets $list down] above $tap]
+    lassign [extent $list] down up
+    set centre [expr {$y + $gap + $down}]
+    set current $index
+    set bounds [row 0 $centre $spacing $list]
+    set top [channel drains$index [expr {$centre + $up + $gap}] [nets $list up] below]
+    return [list $top $centre $bounds]
+}
+
 load comparator
 catch {cellname delete (UNNAMED)}
 box values 0 0 0 0
 
 # Bottom to top: switches, input pair, loads, capacitors
-set y [channel gates1 0 [nets $switches down] above hvpsd]
-lassign [extent $switches] down up
-set y1 [expr {$y + $gap + $down}]
-set current 1
-set bounds1 [row 0 $y1 $gap $switches]
-set y [channel drains1 [expr {$y1 + $up + $gap}] [nets $switches up] below]
-
-set y [channel gates2 $y [nets $pair down] above hvpsd]
-lassign [extent $pair] down up
-set y2 [expr {$y + $gap + $down}]
-set current 2
-set bounds2 [row 0 $y2 $gap $pair]
-set y [channel drains2 [expr {$y2 + $up + $gap}] [nets $pair up] below]
-
-set y [channel gates3 $y [nets $loads down] above hvnsd]
+lassign [stack 1 0 $switches hvpsd $gap] y y1 bounds1
+lassign [stack 2 $y $pair hvpsd $gap] y y2 bounds2
+lassign [stack 3 $y $loads hvnsd 0.6] y y3 bounds3
 lassign [extent $loads] down up
-set y3 [expr {$y + $gap + $down}]
-set current 3
-set bounds3 [row 0 $y3 0.6 $loads]
 set nwell_top [expr {$y3 + $up}]
 set nwell_right [lindex $placed(M8) 1]
-set y [channel drains3 [expr {$y3 + $up + $gap}] [nets $loads up] below]
 
 set plate_nets {}
 foreach {label name top bottom} $plates {

@@ -144,6 +144,16 @@ ss_cold    0.113           0.148                0.143               0.186
 ff_cold    0.124           0.169                0.158               0.210
 =========  ==============  ===================  ==================  ============
 
+The noise and stability benches first biased the comparator from an ideal
+6 uA source into a diode, and now take vbn and vcm from the bias cell, as
+the bank does. On the extracted comparator the noise then read 0.168 to
+0.190 mV (ff_cold worst) and the least loop margin 74.9 deg at ff_cold
+(``signoff sim signoff/lairs.toml noise stability --corner
+tt,ss_hot,ss_cold,ff_cold --out build/scratch/nb -j 1``). The same run
+printed a preamp gain of 27.2 to 29.0 dB, below the 34 dB that the LAIRS
+architecture budgets (section 5, Budgets). The noise and sweep rows are
+met with that gain, and raising it was not tried.
+
 Offset over 20 seeds
 --------------------
 

@@ -283,3 +283,65 @@ With 0.2 um tracks, seven tracks that serve one terminal came out at
 ``signoff run signoff/comparator.toml --only drc,lvs,pex --out
 build/scratch/lay2/drawn -j 2``. Every track is now at least 0.8 um
 long.
+
+9 Later-stage outputs moved next to the top row
+-----------------------------------------------
+
+In the channel above the top row, y, x and out took the tracks farthest
+from the devices, so each of their stubs climbed past every other track
+of the channel. They now take the tracks nearest the devices. Their
+tracks stay at the right end of the row, where no held stub rises, so
+no held net crosses them. The checks were run with ``signoff run
+signoff/comparator.toml --only drc,lvs,pex --out build/scratch/lay3/a -j
+2`` (no DRC violation, LVS match, area unchanged at 6366 um2), and the
+wiring was read from ``signoff extract signoff/comparator.toml
+comparator``. The wiring capacitance of the swinging nets is given in
+the following table.
+
+=====  ===========  ==========
+Net    Before (fF)  Now (fF)
+=====  ===========  ==========
+y      12.4         7.1
+x      15.8         13.4
+out    5.3          4.4
+po     34.4         36.0
+mir    28.5         28.7
+=====  ===========  ==========
+
+``signoff sim signoff/lairs.toml delay --corner ss_hot --out
+build/scratch/lay3/d1 -j 1`` then read 106.0 ns of delay and 149.2 ns of
+recovery (122.7 ns from row 15, 87.2 ns from row 0, 149.2 ns from row
+11) with 82.7 ns of ladder settling. The offset of the comparator's own
+configuration read 0.30 to 0.39 mV with four samples at ff_cold and tt
+(``signoff sim signoff/comparator.toml offset --corner ff_cold,tt
+--samples 4 --out build/scratch/lay3/off -j 3``).
+
+10 What the remaining wiring costs
+----------------------------------
+
+To find where the remaining 29 ns over the recovery row lie, the deck of
+that delay run was rerun with ``ngspice -b run.sp`` on copies of its
+netlist with wiring capacitors deleted or devices scaled. The results at
+ss_hot are given in the following table.
+
+===================================================  ========  ===========  ==========
+Copy of the extracted netlist                        delay_ns  recovery_ns  ladder_ns
+===================================================  ========  ===========  ==========
+as drawn                                             106.0     149.2        82.7
+without the wiring of x (13.4 fF)                    89.7      131.0        77.3
+without the wiring of po (36.0 fF)                   84.2      112.1        58.6
+without po to ginv, gnon, cin and vcm (8.7 fF)       108.4     139.1        69.2
+without po to vssa, vdda, mir and tail (25.9 fF)     90.5      130.0        71.8
+tail current 4/3 times (M5 13.3 um)                  96.1      136.6        77.0
+tail current 4/3 times, M6 and M7 twice as wide      88.1      129.7        78.5
+===================================================  ========  ===========  ==========
+
+The wiring of po is the largest single cost. It loads the preamp output
+and, through its coupling to ginv and cin, kicks the reference line, so
+the ladder settles 24 ns later with it. Meeting 120 ns takes most of
+that wiring away, which the channel and spine scheme can't do, because
+po runs about 150 um from the switch row to C2 at the far right of the
+capacitor row. More tail current and wider second stages buy 20 ns
+together for at least 0.5 mW at tt, which still misses the row, so they were not
+taken. A floorplan with C2 beside the mirror and the input pair's
+drains, and the later stages under C2, is the next step.

@@ -141,3 +141,31 @@ build/scratch/ctl/pw2 -j 1``). The run stopped at 4.125 us, on clock edge
 and no power. The bench keeps the 10 ns limit, and its run time is still
 about 20 minutes. The cause at that edge was not isolated.
 
+
+Trapezoidal integration stopped with the drawn comparator
+---------------------------------------------------------
+
+Once the converter's configuration simulated the extracted comparator,
+the bench stopped at 3.75 us with ``Timestep too small`` at sample_c, in
+the fine step of conversion 0, and printed no power. It was run again
+on copies of the run folder of ``signoff sim signoff/lairs.toml power
+--corner tt --out build/scratch/power_tt -j 1`` with ``ngspice -b
+run.sp``. The results are given in the following table.
+
+============================================  ==========================
+Change to the deck                            Result
+============================================  ==========================
+none (trap, xtrtol 7)                         stopped at 3.7495 us, sample_c
+trap without xtrtol                           stopped at 2.4996 us, xadc.dn1
+trap with ``rshunt=1e12``                     stopped at 4.1249 us, xadc.dn1
+controller inputs copied by unity VCVS        stopped at 3.9009 us, xctrl.cycle1
+gear                                          ran to the end, ctrl_match 1
+============================================  ==========================
+
+Every stop fell on or just after a clock edge of the transistor
+controller, and moved with the integration settings rather than with the
+circuit, so the bench now uses gear. The gear run gave a total of
+2.24 mW (analog 1.98 mW, reference 0.26 mW, controller 9.3 uW, switch
+buffers and level_down 0.7 uW) with ctrl_match 1, and took 38 minutes of
+wall time on a machine running seven other simulations. The bench's
+time-out was raised from 30 to 60 minutes to match.

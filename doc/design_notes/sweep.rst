@@ -195,19 +195,21 @@ Systematic transition error
 ---------------------------
 
 The transitions bench runs lairs_top with the controller in d_cosim over
-17 conversions. The first warms up at a code centre and is not judged.
-The others sit about 0.5 and 1 mV below and above transitions 8, 72, 128
-(a row boundary) and 247, and the post script reads each input's real
-distance from its transition at the converter's pins. A code on the right
-side bounds the transition on that side, so each transition is bracketed.
-The bench is run by ``make transitions CORNER=NAME``, which calls
-``signoff sim signoff/lairs.toml transitions --corner NAME``, and it is
-not part of CI. One run takes about 20 CPU-minutes.
+25 conversions. The first warms up at a code centre and is not judged.
+The others sit about 0.25, 0.5 and 1 mV below and above transitions 8,
+72, 128 (a row boundary) and 247, and no input follows one near the same
+transition. The post script reads each input's real distance from its
+transition at the converter's pins. A code on the right side bounds the
+transition on that side, so each transition is bracketed. The bench is run
+by ``make transitions CORNERS=NAME``, which calls ``signoff sim
+signoff/lairs.toml transitions --corner NAME``, and it is not part of CI.
 
-The brackets of the nominal schematic, after the auto-zero switches were
-made smaller (see the comparator design notes), are given in the
-following table. A negative error is an early transition. Every one of
-the 16 judged codes was right at every corner.
+The earlier runs had 17 conversions, with points only at 0.5 and 1 mV,
+and took about 20 CPU-minutes each. The brackets of the nominal
+schematic, after the auto-zero switches were made smaller (see the
+comparator design notes), are given in the following table. A negative
+error is an early transition. Every one of the 16 judged codes was right
+at every corner.
 
 =========  =================  =================  =================  =================
 Corner     transition 8       transition 72      transition 128     transition 247
@@ -237,14 +239,59 @@ ss_cold    0.524
 ff_cold    0.555
 =========  ==============
 
-The bench brackets each transition between inputs about 0.5 mV apart, so
-it can show a bound near 0.5 mV but not below it. At tt and ff_cold the
-bound is 0.54 and 0.56 mV, so a nominal systematic error under 0.5 mV is
-not shown there. The attempts were the smaller auto-zero switches (from
-0.67 to 0.54 mV at tt, and 0.67 to 0.56 mV at ff_cold, against 1.7 mV
-before) and the correction of the reference drop in the deck. The offset
-bench puts the nominal shift from the switch charge at 0.02 to 0.07 mV,
-so the remaining bound is mostly the resolution of the bench.
+Those runs bracketed each transition between inputs about 0.5 mV apart,
+so they could show a bound near 0.5 mV but not below it. At tt and
+ff_cold the bound was 0.54 and 0.56 mV, so a nominal systematic error
+under 0.5 mV was not shown there. The attempts were the smaller auto-zero
+switches (from 0.67 to 0.54 mV at tt, and 0.67 to 0.56 mV at ff_cold,
+against 1.7 mV before) and the correction of the reference drop in the
+deck. The offset bench puts the nominal shift from the switch charge at
+0.02 to 0.07 mV.
+
+The points at 0.25 mV were then added, so that a bound under 0.5 mV can
+be shown, while the 0.5 and 1 mV points still bracket a transition that
+lies farther out. The first 16 judged inputs are those of the earlier
+runs, in the same order. The bench was run on the extracted comparator
+with ``signoff sim signoff/lairs.toml transitions --corner
+tt,ss_hot,ss_cold,ff_cold --out build/scratch/trans_ext -j 4``, and every
+corner was stopped at the 30 minutes that the configuration allows a run,
+with no error in its log. The same decks, copied from those run folders,
+were then run with ``/usr/bin/time ngspice -b run.sp`` in
+build/scratch/trans_ext/direct, and the post script was run on their
+results. These runs took 28.3 (ss_hot), 30.3 (tt), 30.3 (ss_cold) and
+32.1 (ff_cold) CPU-minutes, so the bench's time-out is now 60 minutes.
+The extracted netlist of these runs predates the move of the later
+stages' outputs next to the top row (see the layout notes, section 9).
+Their brackets are given in the following table.
+
+=========  =================  =================  =================  =================
+Corner     transition 8       transition 72      transition 128     transition 247
+=========  =================  =================  =================  =================
+tt         -0.289 to +0.211   -0.268 to +0.232   -0.500 to -0.250   -0.461 to -0.211
+ss_hot     -0.275 to +0.225   -0.262 to +0.238   -0.500 to -0.250   -0.475 to -0.225
+ss_cold    -0.274 to +0.226   -0.261 to +0.239   -0.500 to -0.250   -0.477 to -0.227
+ff_cold    -0.305 to +0.195   -0.276 to +0.224   -0.500 to -0.250   -0.446 to -0.196
+=========  =================  =================  =================  =================
+
+At every corner two of the 24 judged codes were one code high, those of
+the inputs about 0.25 mV below transition 128 and 0.2 mV below transition
+247. No code was off by more than one, and every transition was
+bracketed. The largest bracket bound is given in the following table.
+
+=========  ==============
+Corner     error_bound_mv
+=========  ==============
+tt         0.500
+ss_hot     0.500
+ss_cold    0.500
+ff_cold    0.500
+=========  ==============
+
+The bound is 0.500 mV at every corner, so a nominal systematic
+transition error under 0.5 mV is still not shown on the extracted
+comparator. Transitions 8 and 72 lie within 0.31 mV of their ideal
+places. Transitions 128 and 247 are early by 0.25 to 0.50 mV and 0.20 to
+0.48 mV, and the bound is set by the 0.5 mV point below transition 128.
 
 Mismatch on the whole converter
 -------------------------------

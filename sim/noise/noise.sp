@@ -2,9 +2,10 @@
 * noise.sp    Input-referred comparator noise, compare state
 * ----------------------------------------------------------------------
 
-* level_down is included here so that the deck also runs where the
-* comparator is the only listed cell.
+* level_down and bias are included here so that the deck also runs where
+* the comparator is the only listed cell.
 .include $ROOT/build/netlist/level_down.spice
+.include $ROOT/build/netlist/bias.spice
 
 * ----------------------------------------------------------------------
 * Parameters
@@ -42,12 +43,8 @@ Rin    src    vin  1k
 Vref   rsrc   0  dc {vlevel} ac 1
 XRref  rsrc   vref  vssa  rppd  w=1u  l=8u  b=0  m=1
 
-* vcm divider and tail bias as in the bank
-Rcmt   vdda   vcm   80k
-Rcmb   vcm    vssa  80k
-Ccm    vcm    vssa  5p
-Ibias  vdda   vbn   6u
-Xbias  vbn    vbn   vssa  vssa  sg13_hv_nmos w=2u l=2u ng=1 m=1
+* Tail bias and vcm from the bias cell of the bank
+Xbias  vdda   vssa  vbn  vcm  bias
 
 * Phases, auto-zero levels first, set to the compare state by alter
 Vaz1   paz1   0  {vdd}

@@ -138,9 +138,10 @@ Xload_row15   rowsel15_l  rowsel15_c  vddd_load vssd sg13g2_buf_4
 * Analysis
 * ----------------------------------------------------------------------
 
-* Gear stopped at clock edges in the transistor controller, and so did
-* trap with steps of up to 50 ns, so the steps stay at the print step.
-.options klu method=trap
+* The transistor controller stops the run with "timestep too small" at
+* clock edges under trap with the drawn comparator, and under either
+* method with longer steps. Gear with steps of up to 10 ns runs through.
+.options klu method=gear
 .tran 10n {tstop} uic
 .save vdda#branch vddd#branch vrefp#branch vctrl#branch
 +     v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

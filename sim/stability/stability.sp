@@ -58,12 +58,8 @@ Rin    src    vin  1k
 Vref   rsrc   0  {vlevel}
 Rref   rsrc   vref  1k
 
-* vcm divider and tail bias as in the bank
-Rcmt   vdda   vcm   80k
-Rcmb   vcm    vssa  80k
-Ccm    vcm    vssa  5p
-Ibias  vdda   vbn   6u
-Xbias  vbn    vbn   vssa  vssa  sg13_hv_nmos w=2u l=2u ng=1 m=1
+* Tail bias and vcm from the bias cell of the bank
+Xbias  vdda   vssa  vbn  vcm  bias
 
 * Auto-zero state held as DC levels
 Vhigh  phigh  0  {vdd}

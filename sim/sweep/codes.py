@@ -4,6 +4,7 @@
 
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -90,10 +91,14 @@ def value_at(time, wave, when):
 
 
 # ----------------------------------------------------------------------
-# Sweep figures
+# Conversions
 # ----------------------------------------------------------------------
 
-def analyse(vectors):
+Conversion = namedtuple("Conversion", "sampled coarse fine vin relative lsb code")
+
+
+def conversions(vectors):
+    """Time, logic threshold and every ended conversion, in order."""
     time = vector(vectors, "time")
     if len(time) < 2 or (np.diff(time) < 0).any() or time[-1] <= time[0]:
         raise SweepError("time runs backwards or does not advance")
@@ -113,19 +118,15 @@ def analyse(vectors):
     bottom = vector(vectors, "vrefn")
     eoc = vector(vectors, "eoc")
     outputs = [vector(vectors, f"d{bit}") for bit in range(BITS)]
-    comparators = [vector(vectors, f"xadc.dn{k}") for k in range(1, COMPARATORS + 1)]
     source = vector(vectors, "src")
 
-    rows = []
-    slacks = []
+    found = []
     for rise in crossings(time, eoc, threshold, rising=True):
         # Data and eoc change on the edge that ends the fine step.
         last = int(np.searchsorted(edges, rise, side="right")) - 1
         if last < 3:
             raise SweepError(f"eoc at {rise * 1e9:.1f} ns comes before three clock edges")
         sampled = edges[last - 3]
-        coarse = edges[last - 2]
-        fine = edges[last]
 
         middle = rise + period / 2
         code = 0
@@ -140,10 +141,28 @@ def analyse(vectors):
         lsb = (float(value_at(time, top, sampled)) - vrefn) / 256
         if lsb <= 0:
             raise SweepError(f"reference span is not positive at {sampled * 1e9:.1f} ns")
-        expected = int(np.clip(np.floor((vin - vrefn) / lsb), 0, 255))
-        rows.append((vin, code, expected))
+        found.append(Conversion(sampled, edges[last - 2], edges[last], vin, vin - vrefn, lsb, code))
 
-        for start, capture in ((sampled, coarse), (coarse, fine)):
+    if not found:
+        raise SweepError("no conversion ended")
+    return time, threshold, found
+
+
+# ----------------------------------------------------------------------
+# Sweep figures
+# ----------------------------------------------------------------------
+
+def analyse(vectors):
+    time, threshold, found = conversions(vectors)
+    comparators = [vector(vectors, f"xadc.dn{k}") for k in range(1, COMPARATORS + 1)]
+
+    rows = []
+    slacks = []
+    for conversion in found:
+        expected = int(np.clip(np.floor(conversion.relative / conversion.lsb), 0, 255))
+        rows.append((conversion.vin, conversion.code, expected))
+
+        for start, capture in ((conversion.sampled, conversion.coarse), (conversion.coarse, conversion.fine)):
             latest = start
             for wave in comparators:
                 window = (time > start) & (time < capture)
@@ -154,8 +173,6 @@ def analyse(vectors):
                     latest = max(latest, float(moves[-1]))
             slacks.append(capture - latest)
 
-    if not rows:
-        raise SweepError("no conversion ended")
     return rows, min(slacks)
 
 
@@ -172,15 +189,20 @@ def report(rows, slack, out=None):
     print(f"capture_slack_ns = {slack * 1e9:.2f}", file=out)
 
 
-def main(argv):
+def run(argv, raw, figures):
+    """Reads raw from the run folder and prints its figures; 1 on error."""
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    script = os.path.basename(argv[0])
     try:
-        rows, slack = analyse(read_raw(os.path.join(folder, "sweep.raw")))
-        report(rows, slack)
+        figures(read_raw(os.path.join(folder, raw)))
     except (OSError, SweepError) as error:
-        print(f"codes.py: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return run(argv, "sweep.raw", lambda vectors: report(*analyse(vectors)))
 
 
 if __name__ == "__main__":

@@ -8,55 +8,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sweep"))
-from codes import SweepError, crossings, read_raw, value_at, vector  # noqa: E402
+from codes import SweepError, conversions, run  # noqa: E402
 
-CONVERSIONS = 17
+CONVERSIONS = 25
 WARM_UP = 1
-BITS = 8
-
-
-# ----------------------------------------------------------------------
-# Codes
-# ----------------------------------------------------------------------
-
-def conversions(vectors):
-    """Input, reference span and code of every conversion, in order."""
-    time = vector(vectors, "time")
-    clock = vector(vectors, "clk")
-    high = clock.max()
-    if high <= 0:
-        raise SweepError("the clock never rises")
-    threshold = high / 2
-    edges = crossings(time, clock, threshold, rising=True)
-    if len(edges) < 8:
-        raise SweepError(f"only {len(edges)} clock edges")
-    period = float(np.median(np.diff(edges)))
-
-    top = vector(vectors, "vrefp")
-    bottom = vector(vectors, "vrefn")
-    eoc = vector(vectors, "eoc")
-    source = vector(vectors, "src")
-    outputs = [vector(vectors, f"d{bit}") for bit in range(BITS)]
-
-    rows = []
-    for rise in crossings(time, eoc, threshold, rising=True):
-        last = int(np.searchsorted(edges, rise, side="right")) - 1
-        if last < 3:
-            raise SweepError(f"eoc at {rise * 1e9:.1f} ns comes before three clock edges")
-        sampled = edges[last - 3]
-        middle = rise + period / 2
-        code = 0
-        for bit, wave in enumerate(outputs):
-            level = value_at(time, wave, middle)
-            if abs(level - threshold) < 0.3 * threshold:
-                raise SweepError(f"d{bit} undecided at {middle * 1e9:.1f} ns")
-            code |= int(level > threshold) << bit
-        low = float(value_at(time, bottom, sampled))
-        lsb = (float(value_at(time, top, sampled)) - low) / 256
-        if lsb <= 0:
-            raise SweepError(f"reference span is not positive at {sampled * 1e9:.1f} ns")
-        rows.append((float(value_at(time, source, sampled)) - low, lsb, code))
-    return rows
 
 
 # ----------------------------------------------------------------------
@@ -127,14 +82,13 @@ def report(rows, out=None):
     print(f"error_bound_mv = {bound * 1e3:.3f}", file=out)
 
 
+def figures(vectors):
+    _, _, found = conversions(vectors)
+    report([(conversion.relative, conversion.lsb, conversion.code) for conversion in found])
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        report(conversions(read_raw(os.path.join(folder, "transitions.raw"))))
-    except (OSError, SweepError) as error:
-        print(f"transitions.py: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run(argv, "transitions.raw", figures)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@
 .param vref  = 1.2
 .param lsb   = 'vref/256'
 .param tramp = 200n
-.param count = 17
+.param count = 25
 
 * The ladder current drops a little across the reference's 1 Ohm at each
 * pin. The inputs are placed against the pins with this estimate of the
@@ -56,8 +56,9 @@ Vclk   clk    0  pulse(0 {vddd} {per/2 - tedge/2 + 7p} {tedge} {tedge} {per/2 - 
 Vrst   rst_n  0  pwl(0 0  {edge(2) + per/4} 0  {edge(2) + per/4 + tedge} {vddd})
 Vstart start  0  pwl(0 0  {edge(first) + per/4} 0  {edge(first) + per/4 + tedge} {vddd})
 
-* Conversion 0 warms up at a code centre. The others sit 0.5 and 1 mV
-* below and above transitions 8, 72, 128 (a row boundary) and 247.
+* Conversion 0 warms up at a code centre. The others sit 0.25, 0.5 and
+* 1 mV below and above transitions 8, 72, 128 (a row boundary) and 247,
+* and no input follows one near the same transition.
 Vsrc   src    0  pwl(0 {centre(127)}
 +  {change(1)}  {centre(127)}       {change(1)+tedge}  {near(8,-1.0)}
 +  {change(2)}  {near(8,-1.0)}      {change(2)+tedge}  {near(247,+1.0)}
@@ -74,7 +75,15 @@ Vsrc   src    0  pwl(0 {centre(127)}
 +  {change(13)} {near(72,+0.5)}     {change(13)+tedge} {near(247,+0.5)}
 +  {change(14)} {near(247,+0.5)}    {change(14)+tedge} {near(8,-0.5)}
 +  {change(15)} {near(8,-0.5)}      {change(15)+tedge} {near(128,+1.0)}
-+  {change(16)} {near(128,+1.0)}    {change(16)+tedge} {near(72,-1.0)} )
++  {change(16)} {near(128,+1.0)}    {change(16)+tedge} {near(72,-1.0)}
++  {change(17)} {near(72,-1.0)}     {change(17)+tedge} {near(247,-0.25)}
++  {change(18)} {near(247,-0.25)}   {change(18)+tedge} {near(8,+0.25)}
++  {change(19)} {near(8,+0.25)}     {change(19)+tedge} {near(128,-0.25)}
++  {change(20)} {near(128,-0.25)}   {change(20)+tedge} {near(72,+0.25)}
++  {change(21)} {near(72,+0.25)}    {change(21)+tedge} {near(8,-0.25)}
++  {change(22)} {near(8,-0.25)}     {change(22)+tedge} {near(247,+0.25)}
++  {change(23)} {near(247,+0.25)}   {change(23)+tedge} {near(72,-0.25)}
++  {change(24)} {near(72,-0.25)}    {change(24)+tedge} {near(128,+0.25)} )
 Rsrc   src    vin  1k
 
 * ----------------------------------------------------------------------
