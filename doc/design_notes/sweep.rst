@@ -293,6 +293,31 @@ comparator. Transitions 8 and 72 lie within 0.31 mV of their ideal
 places. Transitions 128 and 247 are early by 0.25 to 0.50 mV and 0.20 to
 0.48 mV, and the bound is set by the 0.5 mV point below transition 128.
 
+After the outputs of the later stages moved, the bench was run again by
+``make transitions`` (``signoff sim signoff/lairs.toml transitions
+--corner tt,ss_hot,ss_cold,ff_cold --out build/transitions -j 4``) on
+the extracted comparator as drawn now. Each run took 27 to 31 minutes of
+wall time on a machine running seven simulations. No code was off by
+more than one and every transition was bracketed. The brackets, in mV,
+are given in the following table.
+
+=========  =================  =================  =================  =================  ==============
+Corner     transition 8       transition 72      transition 128     transition 247     error_bound_mv
+=========  =================  =================  =================  =================  ==============
+tt         -0.289 to +0.211   -0.268 to +0.232   -0.250 to +0.250   -0.461 to -0.211   0.461
+ss_hot     -0.275 to +0.225   -0.262 to +0.238   -0.500 to -0.250   -0.475 to -0.225   0.500
+ss_cold    -0.274 to +0.226   -0.261 to +0.239   -0.250 to +0.250   -0.477 to -0.227   0.477
+ff_cold    -0.305 to +0.195   -0.276 to +0.224   -0.500 to -0.250   -0.446 to -0.196   0.500
+=========  =================  =================  =================  =================  ==============
+
+A nominal systematic error under 0.5 mV is shown at tt and ss_cold. At
+ss_hot and ff_cold transition 128 lies 0.25 to 0.50 mV early, so the
+error there is at most 0.50 mV but is not shown to be under it.
+Transition 128 is a coarse decision (comparator 8 on tap 128) and
+transition 247 a fine decision after a saturated coarse step (comparator
+7 on tap 247). Why both come early, while 8 and 72 do not, was not found
+in this work.
+
 Mismatch on the whole converter
 -------------------------------
 
@@ -308,4 +333,15 @@ ss_hot     0, 0, 0      0 LSB          186.5 to 187.4
 ff_cold    0, 0, 0      0 LSB          209.0 to 209.5
 =========  ===========  =============  ==================
 
-The runs on the extracted comparator were not made.
+The six runs were made again on the extracted comparator, after the
+outputs of the later stages moved (``make sweep-mismatch JOBS=3``). Every
+run converted all 32 points, with the figures in the following table.
+Each run took about 25 minutes of wall time on a machine running seven
+simulations.
+
+=========  ===========  =============  ==================
+Corner     wrong_codes  code_error     capture_slack_ns
+=========  ===========  =============  ==================
+ss_hot     0, 0, 0      0 LSB          149.6 to 152.7
+ff_cold    0, 0, 0      0 LSB          185.6 to 187.3
+=========  ===========  =============  ==================
