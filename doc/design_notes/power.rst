@@ -169,3 +169,21 @@ circuit, so the bench now uses gear. The gear run gave a total of
 buffers and level_down 0.7 uW) with ctrl_match 1, and took 38 minutes of
 wall time on a machine running seven other simulations. The bench's
 time-out was raised from 30 to 60 minutes to match.
+
+Gear stopped as well once the layout changed
+--------------------------------------------
+
+After the outputs of the comparator's later stages moved (see the layout
+notes, section 9), the clean-clone run of commit 4359230 stopped the
+bench under gear at 3.25 us with ``Timestep too small`` at xctrl.n52,
+near the clock edge in the coarse step of conversion 0, and printed no
+power. Copies of that run folder were run again with ``ngspice -b
+run.sp``. With 4 ns clock edges instead of 2 ns it stopped earlier, at
+3.12 us on clock edge 12. With ``cshunt=1e-15``, which adds 1 fF from
+every node to ground, it stopped later, at 4.87 us on clock edge 19, at
+xctrl.n52 again. The power and ctrl_match rows are back in the pending
+list. The stops fall at clock edges of the transistor
+controller, and they move with the integration settings and with the
+comparator's timing rather than with any change to the controller, so
+the cause lies in how ngspice takes the controller's edges and is not
+found yet.

@@ -68,45 +68,49 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-dfbd02e on 2026-12-23, which ran `signoff run` on `signoff/comparator.toml`
-and `signoff/lairs.toml`. The run took 52 minutes of wall time on 8 cores
-that were shared with other simulations, so its run times are long.
-Every analog block is on transistors, and the comparator is the netlist
-extracted from its layout (marked extracted) in both configurations.
-`signoff/comparator.toml` ended SIGNOFF PASS. `signoff/lairs.toml` ended
-SIGNOFF FAIL, because the power bench stopped in ngspice with the
-extracted comparator, and that row was not yet in `signoff/pending`. It
-is listed there now. A figure at four corners gives the worst of tt,
-ss_hot, ss_cold and ff_cold. The rows and their limits are given in the
-following table.
+4359230 on 2026-12-23, which ran `signoff run` on `signoff/comparator.toml`
+and `signoff/lairs.toml`. The run took 63 minutes of wall time on 8 cores,
+three of which were also running other simulations, so its run times are
+long. Every analog block is on transistors, and the comparator is the
+netlist extracted from its layout (marked extracted) in both
+configurations. `signoff/comparator.toml` ended SIGNOFF PASS.
+`signoff/lairs.toml` ended SIGNOFF FAIL, because the power bench stopped
+in ngspice with the comparator as drawn now, and its two rows were not
+yet in `signoff/pending`. They are listed there now, and the commit that
+lists them was run through `.ci/run` again (see the end of this
+section). A figure at four corners gives the worst of tt, ss_hot,
+ss_cold and ff_cold, and the margin is its distance from the limit. The
+rows and their limits are given in the following table.
 
-| Row | Figure | Limit | Corners | Result |
-|---|---|---|---|---|
-| codes_typical | sweep.wrong_codes | 0 | tt | 0 of 32, extracted |
-| code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at every corner, extracted |
-| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted |
-| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 140.7 ns at ss_hot, extracted |
-| offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.50 mV at ff_cold, extracted (comparator configuration 0.45 mV) |
-| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.18 mV at ff_cold, extracted, estimate from .noise |
-| stability | stability.phase_margin_deg | at least 60 deg | four | 74.9 deg at ff_cold, schematic copy of the comparator |
-| probe_known_answer | probe.probe_error_deg | at most 1 deg | tt | 0.001 deg |
-| startup | startup.settle_us | at most 10 us | four | 2.46 us at ss_cold |
-| shifter_high_vdda | shifter.shifter_ok at VDDA 3.6 V, VDDD 1.08 V | 1 | ss, -40 and 125 C | 1 |
-| phase_gap_min, phase_gap_max | phases.gap_min_ns, gap_max_ns | 2 to 8 ns | four | 2.55 ns at ff_cold, 6.10 ns at ss_hot |
-| phase_overlap | phases.overlap_ok | 1 | four | 1 |
-| recovery | delay.recovery_ns | at most 120 ns | four | 167.4 ns at ss_hot, extracted (78.9 ns on the schematic), unmet and pending |
-| power, ctrl_match | power.total_mw, power.ctrl_match | at most 3.8 mW, 1 | tt | no value: ngspice stopped at 3.75 us with the extracted comparator, pending |
-| model_agreement, inl, dnl, sndr | model | | | not built yet, pending |
-| logic_bench, logic_reset, flow rows | logic, flow | | | not built yet, pending |
+| Row | Figure | Limit | Corners | Result | Margin |
+|---|---|---|---|---|---|
+| codes_typical | sweep.wrong_codes | 0 | tt | 0 of 32, extracted | met exactly |
+| code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
+| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
+| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 149.9 ns at ss_hot, extracted | 99.9 ns |
+| offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.45 mV at ff_cold, extracted (comparator configuration 0.40 mV) | 0.75 mV |
+| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.19 mV at ff_cold, extracted, estimate from .noise | 0.31 mV (stretch 0.11 mV) |
+| stability | stability.phase_margin_deg | at least 60 deg | four | 74.9 deg at ff_cold, schematic copy of the comparator | 14.9 deg |
+| probe_known_answer | probe.probe_error_deg | at most 1 deg | tt | 0.001 deg | 1.0 deg |
+| startup | startup.settle_us | at most 10 us | four | 2.48 us at ss_cold | 7.5 us |
+| shifter_high_vdda | shifter.shifter_ok at VDDA 3.6 V, VDDD 1.08 V | 1 | ss, -40 and 125 C | 1 | met |
+| phase_gap_min, phase_gap_max | phases.gap_min_ns, gap_max_ns | 2 to 8 ns | four | 2.55 ns at ff_cold, 6.10 ns at ss_hot | 0.55 ns, 1.90 ns |
+| phase_overlap | phases.overlap_ok | 1 | four | 1 | met |
+| recovery | delay.recovery_ns | at most 120 ns | four | 149.2 ns at ss_hot, 136.0 ns at ss_cold, 121.6 ns at tt, 100.1 ns at ff_cold, extracted | missed by 29.2 ns, pending |
+| power, ctrl_match | power.total_mw, power.ctrl_match | at most 3.8 mW, 1 | tt | no value: ngspice stopped at 3.25 us | pending |
+| model_agreement, inl, dnl, sndr | model | | | not built yet | pending |
+| logic_bench, logic_reset, flow rows | logic, flow | | | not built yet | pending |
 
 The drawn comparator has an area of 6366 um2 (comparator.area_um2) and
-193 fF of wiring, with zero DRC errors and an LVS match. The planted
-faults fault_startup, fault_s3_dummy and fault_input_finger each failed
-the check that they name in that run.
+192.6 fF of wiring, with zero DRC errors and an LVS match. The planted
+faults fault_startup (125 us against 10 us), fault_s3_dummy (2.30 mV
+against 1.2 mV) and fault_input_finger (LVS mismatch) each failed the
+check that they name in that run.
 
-Before the comparator was drawn, the power bench gave 1.98 mW at tt with
-ctrl_match 1 on the schematic (`signoff sim signoff/lairs.toml power
---corner tt`), with the second and third stages at their earlier lengths.
+On the earlier layout, before the later stages' outputs moved, the power
+bench ran to its end under gear with 2.24 mW at tt and ctrl_match 1, in
+a copy of a `signoff sim signoff/lairs.toml power --corner tt` run folder
+(see the power bench notes).
 
 The run times of that run are given in the following table. Each run is
 one single-threaded ngspice process, and its time is the time from its
@@ -114,11 +118,15 @@ deck being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| sweep at 4 MHz and 6 MHz | 8 | 21.2 min | 148.9 min |
-| offset, both configurations | 160 | 2.0 min | 109.7 min |
-| delay | 4 | 4.0 min | 15.6 min |
-| power (stopped) | 1 | 5.8 min | 5.8 min |
-| phases, startup, shifter, stability, noise, probe | 23 | 0.1 min | 1 min |
+| sweep at 4 MHz and 6 MHz | 8 | 27.8 min | 204.4 min |
+| offset, both configurations | 160 | 1.1 min | 83.1 min |
+| delay | 4 | 8.4 min | 32.4 min |
+| power (stopped) | 1 | 7.7 min | 7.7 min |
+| phases, startup, shifter, stability, noise, probe | 23 | 0.2 min | 1.1 min |
+
+The sweep is over its 16 CPU-minute budget in this run, which shared its
+cores. Alone it took 15.4 CPU-minutes on the schematic comparator (sweep
+notes), and it was not timed alone on the extracted one.
 
 ## 4 Use
 
@@ -154,9 +162,14 @@ The model of the converter (INL, DNL, SNDR and its agreement with the
 sweep), the self-checking logic bench with its reset test, the OpenROAD
 flow of the controller, and the ladder and bubble-filter faults are not
 built yet. The drawn comparator misses the recovery row because of the
-wiring load on its preamp output and mirror, and the power bench does not
-run to its end with the extracted comparator. Each stands in
-`signoff/pending` with its reason, and CI prints that list.
+wiring load on its preamp output (see the layout notes, section 10). The
+power bench stops in ngspice at a clock edge of the transistor controller
+before its first conversion ends, so power and ctrl_match have no value
+(see the power bench notes). Each
+stands in `signoff/pending` with its reason, and CI prints that list. The
+nominal systematic transition error is shown under 0.5 mV at tt and
+ss_cold only, and is at most 0.5 mV at ss_hot and ff_cold (sweep notes,
+Systematic transition error).
 
 The longer runs outside CI are `make transitions`, `make sweep-mismatch`
 and `make crossings`. Their figures are in the sweep and crossing design
