@@ -201,8 +201,8 @@ circuit does, and are listed in the following table.
        a missing pin, and the power window covers whole conversions. The
        bench integrates with gear, since trapezoidal integration stopped
        at the transistor controller's clock edges once the comparator was
-       extracted. Gear stops there too on the present layout, so power
-       and ctrl_match stand in the pending list.
+       extracted, and it gives the controller 4 ns clock edges and 1 fF
+       on every node, without which gear stopped there too.
      - ctrl_match row at tt, and the tests of ctrl_spice.py.
    * - DR-17
      - medium

@@ -181,9 +181,12 @@ power. Copies of that run folder were run again with ``ngspice -b
 run.sp``. With 4 ns clock edges instead of 2 ns it stopped earlier, at
 3.12 us on clock edge 12. With ``cshunt=1e-15``, which adds 1 fF from
 every node to ground, it stopped later, at 4.87 us on clock edge 19, at
-xctrl.n52 again. The power and ctrl_match rows are back in the pending
-list. The stops fall at clock edges of the transistor
-controller, and they move with the integration settings and with the
-comparator's timing rather than with any change to the controller, so
-the cause lies in how ngspice takes the controller's edges and is not
-found yet.
+xctrl.n52 again. With both, 4 ns clock edges and 1 fF on every node, it
+ran to its end in 32.5 minutes of wall time with ctrl_match 1 and a total
+of 2.24 mW. The bench keeps both settings. The 1 fF is less than the
+wiring of any routed net, and the controller draws 9 uW of the total, so
+neither setting moves the power figure by a visible amount. The stops
+fell at clock edges of the transistor controller and moved with the
+integration settings and with the comparator's timing rather than with
+any change to the controller, so the settings are a remedy found by
+trial, and the cause inside ngspice is not isolated.

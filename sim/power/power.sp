@@ -56,10 +56,10 @@ Rrefn  refn   vrefn  1
 Vctrl  vddd_ctrl  0  pwl(0 0 {tramp} {vddd})
 Vload  vddd_load  0  pwl(0 0 {tramp} {vddd})
 
-* The clock edges take 2 ns. With 1 ns edges straight from the source the
-* flip-flops of the transistor controller stopped the run at a clock edge
-* with "timestep too small".
-.param tclk = 2n
+* The clock edges take 4 ns. With faster edges straight from the source
+* the flip-flops of the transistor controller stopped the run at a clock
+* edge with "timestep too small".
+.param tclk = 4n
 Vclk   clk    0  pulse(0 {vddd} {per/2 - tclk/2 + 7p} {tclk} {tclk} {per/2 - tclk} {per})
 Vrst   rst_n  0  pwl(0 0  {edge(2) + per/4} 0  {edge(2) + per/4 + tedge} {vddd})
 Vstart start  0  pwl(0 0  {edge(first) + per/4} 0  {edge(first) + per/4 + tedge} {vddd})
@@ -139,9 +139,10 @@ Xload_row15   rowsel15_l  rowsel15_c  vddd_load vssd sg13g2_buf_4
 * ----------------------------------------------------------------------
 
 * The transistor controller stops the run with "timestep too small" at
-* clock edges under trap with the drawn comparator, and under either
-* method with longer steps. Gear with steps of up to 10 ns runs through.
-.options klu method=gear
+* its clock edges under trap, and under gear with longer steps or with no
+* capacitance on its inner nodes. Gear with steps of up to 10 ns and 1 fF
+* from every node to ground (cshunt) runs through.
+.options klu method=gear cshunt=1e-15
 .tran 10n {tstop} uic
 .save vdda#branch vddd#branch vrefp#branch vctrl#branch
 +     v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

@@ -162,10 +162,7 @@ The model of the converter (INL, DNL, SNDR and its agreement with the
 sweep), the self-checking logic bench with its reset test, the OpenROAD
 flow of the controller, and the ladder and bubble-filter faults are not
 built yet. The drawn comparator misses the recovery row because of the
-wiring load on its preamp output (see the layout notes, section 10). The
-power bench stops in ngspice at a clock edge of the transistor controller
-before its first conversion ends, so power and ctrl_match have no value
-(see the power bench notes). Each
+wiring load on its preamp output (see the layout notes, section 10). Each
 stands in `signoff/pending` with its reason, and CI prints that list. The
 nominal systematic transition error is shown under 0.5 mV at tt and
 ss_cold only, and is at most 0.5 mV at ss_hot and ff_cold (sweep notes,
