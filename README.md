@@ -68,19 +68,15 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-4359230 on 2026-12-23, which ran `signoff run` on `signoff/comparator.toml`
-and `signoff/lairs.toml`. The run took 63 minutes of wall time on 8 cores,
-three of which were also running other simulations, so its run times are
-long. Every analog block is on transistors, and the comparator is the
+0b033b9 on 2026-12-24, which ran `signoff run` on `signoff/comparator.toml`
+and `signoff/lairs.toml`. The run took 69 minutes of wall time on 8
+cores. Every analog block is on transistors, and the comparator is the
 netlist extracted from its layout (marked extracted) in both
-configurations. `signoff/comparator.toml` ended SIGNOFF PASS.
-`signoff/lairs.toml` ended SIGNOFF FAIL, because the power bench stopped
-in ngspice with the comparator as drawn now, and its two rows were not
-yet in `signoff/pending`. They are listed there now, and the commit that
-lists them was run through `.ci/run` again (see the end of this
-section). A figure at four corners gives the worst of tt, ss_hot,
-ss_cold and ff_cold, and the margin is its distance from the limit. The
-rows and their limits are given in the following table.
+configurations. `signoff/comparator.toml` ended SIGNOFF PASS and
+`signoff/lairs.toml` ended SIGNOFF OPEN, with every failure on the list
+in `signoff/pending`. A figure at four corners gives the worst of tt,
+ss_hot, ss_cold and ff_cold, and the margin is its distance from the
+limit. The rows and their limits are given in the following table.
 
 | Row | Figure | Limit | Corners | Result | Margin |
 |---|---|---|---|---|---|
@@ -97,7 +93,8 @@ rows and their limits are given in the following table.
 | phase_gap_min, phase_gap_max | phases.gap_min_ns, gap_max_ns | 2 to 8 ns | four | 2.55 ns at ff_cold, 6.10 ns at ss_hot | 0.55 ns, 1.90 ns |
 | phase_overlap | phases.overlap_ok | 1 | four | 1 | met |
 | recovery | delay.recovery_ns | at most 120 ns | four | 149.2 ns at ss_hot, 136.0 ns at ss_cold, 121.6 ns at tt, 100.1 ns at ff_cold, extracted | missed by 29.2 ns, pending |
-| power, ctrl_match | power.total_mw, power.ctrl_match | at most 3.8 mW, 1 | tt | no value: ngspice stopped at 3.25 us | pending |
+| power | power.total_mw | at most 3.8 mW | tt | 2.24 mW (analog 1.97, reference 0.26, controller 0.012), extracted | 1.56 mW |
+| ctrl_match | power.ctrl_match | 1 | tt | 1, four eocs compared | met |
 | model_agreement, inl, dnl, sndr | model | | | not built yet | pending |
 | logic_bench, logic_reset, flow rows | logic, flow | | | not built yet | pending |
 
@@ -107,25 +104,20 @@ faults fault_startup (125 us against 10 us), fault_s3_dummy (2.30 mV
 against 1.2 mV) and fault_input_finger (LVS mismatch) each failed the
 check that they name in that run.
 
-On the earlier layout, before the later stages' outputs moved, the power
-bench ran to its end under gear with 2.24 mW at tt and ctrl_match 1, in
-a copy of a `signoff sim signoff/lairs.toml power --corner tt` run folder
-(see the power bench notes).
-
 The run times of that run are given in the following table. Each run is
 one single-threaded ngspice process, and its time is the time from its
 deck being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| sweep at 4 MHz and 6 MHz | 8 | 27.8 min | 204.4 min |
-| offset, both configurations | 160 | 1.1 min | 83.1 min |
-| delay | 4 | 8.4 min | 32.4 min |
-| power (stopped) | 1 | 7.7 min | 7.7 min |
-| phases, startup, shifter, stability, noise, probe | 23 | 0.2 min | 1.1 min |
+| sweep at 4 MHz and 6 MHz | 8 | 26.0 min | 190.3 min |
+| offset, both configurations | 160 | 1.4 min | 97.9 min |
+| delay | 4 | 5.7 min | 22.4 min |
+| power | 1 | 29.4 min | 29.4 min |
+| phases, startup, shifter, stability, noise, probe | 27 | 0.2 min | 1.3 min |
 
-The sweep is over its 16 CPU-minute budget in this run, which shared its
-cores. Alone it took 15.4 CPU-minutes on the schematic comparator (sweep
+The sweep is over its 16 CPU-minute budget in this run, in which eight
+sweeps shared the cores with the other benches. Alone it took 15.4 CPU-minutes on the schematic comparator (sweep
 notes), and it was not timed alone on the extracted one.
 
 ## 4 Use
