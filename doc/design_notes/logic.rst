@@ -1,0 +1,191 @@
+.. ----------------------------------------------------------------------
+.. logic.rst    Design notes of the controller logic bench
+.. ----------------------------------------------------------------------
+
+Logic bench design notes
+========================
+
+The controller lairs_ctrl is checked by two zero-delay simulations. A
+Verilator testbench runs the RTL against conversions of the behavioural
+model and counts every output that differs from the expected value
+(``failures``). An Icarus test holds reset with unknown and toggling inputs
+and counts the output bits that are unknown (``reset_unknown_outputs``).
+Both figures must be 0. The bench is run with ``signoff sim CONFIG logic
+--corner tt`` and takes about 10 s. No corner bears on it, and every file it
+writes (vectors, the Verilator build and the logs) goes to the run folder.
+
+1 Conversion sequence
+---------------------
+
+A conversion takes four clock periods. The start input passes two
+synchroniser flops and an edge detect, so cycle 0 of the first conversion
+begins three clock periods after the period in which start rises. The
+outputs in each period and the comparator words that the controller
+captures are given in the following table. Every output is registered, so
+it changes only at a rising clock edge.
+
+=================  ======  =====  ========  ====  ============  =========================
+Period             sample  allow  rowsel    eoc   data          comp_n captured at its end
+=================  ======  =====  ========  ====  ============  =========================
+Reset              1       1      0         0     0             none
+Idle               1       1      0         0     held          none
+Cycle 0            1       1      0         0     held          none
+Cycle 1            0       1      0         0     held          coarse word, gives r
+Cycle 2            0       0      bit r     0     held          none
+Cycle 3            0       0      bit r     0     held          fine word, gives f
+Following period   1       1      0         1     16 r + f      none
+=================  ======  =====  ========  ====  ============  =========================
+
+The period after cycle 3 is cycle 0 of the next conversion when start is
+still high at the clock edge that ends cycle 1, and idle otherwise. With
+start held high, eoc therefore rises every four periods and stays high for
+exactly one.
+
+A start that is already high when rst_n is released starts a conversion,
+because the synchroniser flops leave reset at zero and see a rising edge.
+The bench expects this behaviour. A start input tied high then gives a
+free-running converter, which is what the rule for a held start leads a
+user to expect.
+
+2 Bubble removal
+----------------
+
+Each bit of a thermometer word takes the majority of itself and its two
+neighbours. A one is assumed below comparator 1 and a zero above comparator
+15, and the count of ones of the filtered word is r (coarse) or f (fine). A
+lone bubble inside the ones or the zeros is removed. Next to the transition
+the filter gives the counts in the following table, where the words are
+written with comparator 1 on the left.
+
+===============  ====  =====  ==================================================
+Word             Ones  Count  Case
+===============  ====  =====  ==================================================
+111111100000000  7     7      clean transition
+111111010000000  7     7      adjacent pair swapped at the transition
+111111001000000  7     6      lone one two places above the transition, removed
+111111011000000  8     9      lone zero one place below the top, filled
+111111010100000  8     8      two swapped pairs, filtered word not a thermometer
+111111001100000  8     8      two-bit bubble, passes unchanged
+111111101111111  14    15     lone zero inside the ones
+011111111111111  14    15     lone zero at comparator 1
+111111111111110  14    14     zero at comparator 15, a clean transition
+000000010000000  1     0      lone one inside the zeros
+100000000000000  1     1      one at comparator 1, a clean transition
+000000000000001  1     0      lone one at comparator 15
+===============  ====  =====  ==================================================
+
+The bench holds these words with these counts and stops with an error if
+the model counts one of them differently.
+
+3 Logic bench
+-------------
+
+The Verilator testbench reads one line per conversion: the coarse and fine
+words as comp_n, the row and the code that the model gives for them, a
+stream number and a start pulse width. The words come from the model's
+``convert`` with the ideal ladder, and the expected row and code from its
+``thermometer_count``. The vector groups are given in the following table.
+
+==================================  ===========  =============================================
+Group                               Conversions  Start
+==================================  ===========  =============================================
+Code centres, (k + 0.5) LSB         256          single, pulse of 1 to 4 periods
+Random inputs, 0 to 1.2 V, seeded   400          streams of 25, back to back
+0.1 LSB below and above each tap    510          streams of 25, back to back
+Near transitions, offset and noise  300          streams of 25, back to back
+Directed coarse words               93           single, fine word of 6 ones
+Directed fine words                 93           single, coarse word of 9 ones
+==================================  ===========  =============================================
+
+The nominal model only gives clean thermometer words, so the bubbles come
+from two groups. The noisy group uses comparator offsets of 0.5 LSB sigma
+and 1 LSB rms noise, which gives bubbles in 55 of the 300 fine words but
+in none of the coarse words, whose taps are 16 LSB apart. The directed group
+holds a lone zero and a lone one at each of the 15 positions, all zeros
+and all ones, the patterns 01, 001, 011, 0101 and 0011 above every number
+of ones, and the words of section 2.
+
+Inputs change at the falling clock edge and outputs are checked there.
+The coarse word is shown only in cycle 1. The fine word is shown in cycles
+2 and 3, except that every odd vector shows a random word in cycle 2 so a
+capture at the wrong edge is seen. Cycle 0 and idle periods show random
+words. In every period sample, allow, rowsel and eoc are compared with the
+table of section 1. Data is compared with the model's code in the eoc
+period and must then hold until the next one, so a wrong code counts once.
+
+The sequence also contains these directed parts:
+
+- reset held for eight periods with random start and comp_n, then 16 idle
+  periods with start low,
+- rst_n asserted between clock edges in cycle 2, where every output must
+  take its reset value at once,
+- start held high through reset, which must start two conversions back to
+  back when rst_n is released.
+
+Every failed check prints a FAIL line with the vector, the period, the
+output and both values. The script echoes the first 40 with the vector's
+group and words, and stops with an error if the summary line is missing or
+the FAIL lines and the count disagree.
+
+4 Reset test
+------------
+
+Icarus 13 compiles rtl/lairs_ctrl.sv with ``-g2012`` ($countones, size
+casts and always_ff), so the test runs on the RTL. Every input starts
+unknown. rst_n then falls, and for 400 steps clk, start and each comp_n
+bit take random values among 0, 1, X and Z. The outputs are read after
+every change, and the figure is the number of the 27 output bits that were
+ever X or Z. A register that misses its reset, or an output that depends
+on one, holds X and is counted. Verilator cannot see this fault because it
+simulates two states.
+
+A copy of the RTL with data left out of the reset branch gave
+``reset_unknown_outputs = 8`` and 24 failures in the Verilator bench. The
+test was also run once on the mapped gate netlist with the kit's cell
+models and counted 0.
+
+5 Results
+---------
+
+The results of ``signoff sim`` with the logic bench added to the sign-off
+configuration are given in the following table. The planted fault is
+``tests/faults/bubble_filter.patch``, applied to a copy of the project. It
+lets a lone zero through the filter and still removes lone ones.
+
+============================  ========  =====================
+RTL                           failures  reset_unknown_outputs
+============================  ========  =====================
+lairs_ctrl                    0         0
+Bubble filter fault           246       0
+============================  ========  =====================
+
+The clean run made 1652 conversions and 50546 checks. The fault is caught
+by the lone zeros and the transition patterns of the directed words in
+both steps, and by the noisy group in the fine step.
+
+6 Notes
+-------
+
+One wrong code gave hundreds of failures
+    The first testbench compared data with the last code in every period,
+    so a wrong code counted again in each period until the next eoc. Data
+    is now compared at eoc and checked for holding afterwards.
+
+Fine capture edge not pinned
+    With the fine word shown in both fine cycles, a controller that
+    captured at the end of cycle 2 passed. Odd vectors now show a random
+    word in cycle 2, and such a copy of the RTL gave 2344 failures.
+
+Edge detect is not observable
+    busy falls only when start_sync is low, so start_last is low whenever
+    the controller is idle and start_sync rises. A copy that starts on the
+    level of start_sync passed the bench with no failure. The edge detect
+    costs one flop and changes no behaviour.
+
+Start pulse in cycle 0 is lost
+    A start pulse of one period that is sampled only at the edge that ends
+    cycle 0 of a running conversion starts no conversion. The edge detect
+    fires while the controller is busy, and the back-to-back decision
+    samples start one edge later. A pulse sampled at the edge that ends
+    cycle 1, 2 or 3 starts the next conversion. The bench does not check
+    this case.

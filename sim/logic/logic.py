@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------
+# logic.py    Controller benches against the behavioural model
+# ----------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "sim" / "logic"
+RTL  = ROOT / "rtl" / "lairs_ctrl.sv"
+
+sys.path.insert(0, str(ROOT / "sim" / "model"))
+from lairs_model import (COMPARATORS, LSB, VREF, Comparator, convert, ideal_ladder,  # noqa: E402
+                         ladder_taps, ladder_units, offsets, thermometer_count)
+
+SEED         = 20261
+RANDOM       = 400
+NOISY        = 300
+STREAM       = 25
+FINE_PARTNER = 6
+ROW_PARTNER  = 9
+ECHOED       = 40
+
+# Words next to a transition and their counts, comparator 1 first, as
+# given in the design notes of the logic bench
+BUBBLES = [
+    ("111111100000000",  7),
+    ("111111010000000",  7),
+    ("111111001000000",  6),
+    ("111111011000000",  9),
+    ("111111010100000",  8),
+    ("111111001100000",  8),
+    ("111111101111111", 15),
+    ("011111111111111", 15),
+    ("111111111111110", 14),
+    ("000000010000000",  0),
+    ("100000000000000",  1),
+    ("000000000000001",  0),
+]
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Words
+# ----------------------------------------------------------------------
+
+def word(bits):
+    """Thermometer bits, comparator 1 first, as a bool array."""
+    return np.array([bit == "1" for bit in bits], dtype=bool)
+
+
+def thermometer(ones):
+    return word("1" * ones + "0" * (COMPARATORS - ones))
+
+
+def text(therm):
+    return "".join("1" if bit else "0" for bit in therm)
+
+
+def comp_n(therm):
+    """comp_n as a number, bit k for comparator k + 1, low when above."""
+    return sum(1 << k for k, bit in enumerate(therm) if not bit)
+
+
+def directed_words():
+    """Lone bubbles, full words and bubbles next to a transition."""
+    words = []
+    for position in range(COMPARATORS):
+        lone_zero = np.ones(COMPARATORS, bool)
+        lone_zero[position] = False
+        lone_one = np.zeros(COMPARATORS, bool)
+        lone_one[position] = True
+        words += [(f"lone 0 at {position + 1}", lone_zero), (f"lone 1 at {position + 1}", lone_one)]
+    words += [("all zeros", thermometer(0)), ("all ones", thermometer(COMPARATORS))]
+
+    patterns = ["01", "001", "011", "0101", "0011"]
+    for pattern in patterns:
+        for ones in range(COMPARATORS - len(pattern) + 1):
+            bits = "1" * ones + pattern
+            bits += "0" * (COMPARATORS - len(bits))
+            words.append((f"{pattern} above {ones} ones", word(bits)))
+
+    for bits, count in BUBBLES:
+        if thermometer_count(word(bits)) != count:
+            raise BenchError(f"the model counts {thermometer_count(word(bits))} for {bits}, the notes {count}")
+        words.append((f"noted word with {count}", word(bits)))
+
+    unique = {}
+    for label, therm in words:
+        unique.setdefault(text(therm), (label, therm))
+    return list(unique.values())
+
+
+# ----------------------------------------------------------------------
+# Vectors
+# ----------------------------------------------------------------------
+
+def vectors():
+    """(label, stream, width, coarse, fine, row, code) for every conversion."""
+    taps = ladder_taps(ladder_units(ideal_ladder()))
+    nominal = Comparator()
+    rng = np.random.default_rng(SEED)
+    rows = []
+
+    def add(label, stream, width, coarse, fine):
+        row = int(thermometer_count(coarse))
+        code = 16 * row + int(thermometer_count(fine))
+        rows.append((label, stream, width, coarse, fine, row, code))
+
+    def converted(label, inputs, streams, comparator=nominal, offset=None, noise=None):
+        codes, coarse, fine = convert(inputs, taps, comparator, offset=offset, rng=noise, words=True)
+        for number, vin in enumerate(inputs):
+            add(f"{label} {vin * 1e3:.3f} mV", streams[number], 1 + number % 4, coarse[number], fine[number])
+            if rows[-1][-1] != codes[number]:
+                raise BenchError(f"model code {codes[number]} disagrees with its words at {vin} V")
+
+    # Single conversions at the code centres, start pulses of 1 to 4 periods
+    centres = (np.arange(256) + 0.5) * LSB
+    converted("centre", centres, np.arange(256))
+    if [row[-1] for row in rows] != list(range(256)):
+        raise BenchError("the code centres do not convert to their own codes")
+    stream = 256
+
+    # Back-to-back streams of random inputs and of inputs next to transitions
+    def streams(number):
+        nonlocal stream
+        numbers = stream + np.arange(number) // STREAM
+        stream = int(numbers[-1]) + 1
+        return numbers
+
+    converted("random", rng.uniform(0, VREF, RANDOM), streams(RANDOM))
+    near = np.concatenate([taps[1:256] - 0.1 * LSB, taps[1:256] + 0.1 * LSB])
+    converted("transition", near, streams(near.size))
+
+    # Offsets and noise of about one LSB give real bubbles
+    noisy = Comparator(offset_sigma=0.5 * LSB, noise_rms=1.0 * LSB)
+    inputs = taps[rng.integers(1, 256, NOISY)] + rng.uniform(-0.5, 0.5, NOISY) * LSB
+    converted("noisy", inputs, streams(NOISY), noisy, offsets(noisy, rng), rng)
+
+    # Directed words in the coarse and in the fine step
+    for label, therm in directed_words():
+        add(f"coarse {label} ({text(therm)})", stream, 1, therm, thermometer(FINE_PARTNER))
+        stream += 1
+    for label, therm in directed_words():
+        add(f"fine {label} ({text(therm)})", stream, 1, thermometer(ROW_PARTNER), therm)
+        stream += 1
+    return rows
+
+
+def write_vectors(rows, path):
+    with open(path, "w") as out:
+        for _, stream, width, coarse, fine, row, code in rows:
+            out.write(f"{stream} {width} {comp_n(coarse):04x} {comp_n(fine):04x} {row} {code}\n")
+
+
+# ----------------------------------------------------------------------
+# Simulators
+# ----------------------------------------------------------------------
+
+def run(command, log, cwd):
+    with open(log, "w") as out:
+        result = subprocess.run(command, cwd=cwd, stdout=out, stderr=subprocess.STDOUT)
+    output = Path(log).read_text()
+    if result.returncode != 0:
+        tail = "\n".join(output.splitlines()[-20:])
+        raise BenchError(f"{command[0]} exited {result.returncode}, see {log}\n{tail}")
+    return output
+
+
+def verilator_bench(work, rows):
+    vector_file = work / "vectors.txt"
+    write_vectors(rows, vector_file)
+
+    # Two build jobs
+    run(["verilator", "--binary", "--timing", "--build-jobs", "2", "--Mdir", str(work / "obj"),
+         "--top-module", "logic_tb", "-o", "logic_tb", str(HERE / "logic_tb.sv"), str(RTL)],
+        work / "verilator.log", work)
+    output = run([str(work / "obj" / "logic_tb"), f"+vectors={vector_file}"], work / "logic_tb.log", work)
+
+    read = re.search(r"^vectors read: (\d+)$", output, re.M)
+    if not read or int(read.group(1)) != len(rows):
+        raise BenchError(f"the testbench did not read all {len(rows)} vectors")
+    summary = re.search(r"^logic_tb: (\d+) checks, (\d+) failed$", output, re.M)
+    if not summary:
+        raise BenchError("the testbench ended without its summary line")
+    checks, failed = int(summary.group(1)), int(summary.group(2))
+    lines = re.findall(r"^FAIL .*$", output, re.M)
+    if len(lines) != failed or checks == 0:
+        raise BenchError(f"{len(lines)} FAIL lines for {failed} failed checks of {checks}")
+
+    labels = [row[0] for row in rows]
+    for line in lines[:ECHOED]:
+        found = re.match(r"FAIL vector (\d+) ", line)
+        print(line + (f"  [{labels[int(found.group(1))]}]" if found else ""))
+    if len(lines) > ECHOED:
+        print(f"... {len(lines) - ECHOED} more FAIL lines in {work / 'logic_tb.log'}")
+    print(f"verilator: {len(rows)} conversions, {checks} checks")
+    return failed
+
+
+def icarus_reset(work):
+    run(["iverilog", "-g2012", "-o", str(work / "reset.vvp"), str(HERE / "reset_tb.sv"), str(RTL)],
+        work / "iverilog.log", work)
+    output = run(["vvp", "-n", str(work / "reset.vvp")], work / "reset.log", work)
+    found = re.findall(r"^unknown output bits under reset: (\d+) of 27 \(mask ([01]{27})\)$", output, re.M)
+    if len(found) != 1:
+        raise BenchError("the reset test ended without its result line")
+    print(f"icarus: unknown output mask {found[0][1]} (sample, allow, rowsel, data, eoc)")
+    return int(found[0][0])
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise BenchError("SIGNOFF_DIR is not set")
+    work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    rows = vectors()
+    failed = verilator_bench(work, rows)
+    unknown = icarus_reset(work)
+
+    print(f"failures = {failed}")
+    print(f"reset_unknown_outputs = {unknown}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"logic bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -123,22 +123,25 @@ notes), and it was not timed alone on the extracted one.
 ## 4 Use
 
 The project needs the tools `signoff`, `xschem`, `ngspice` (with d_cosim
-and vlnggen), `verilator`, `yosys`, `magic`, `make`, a C++ compiler (`g++`, which
-vlnggen calls to build the controller library) and Python 3 with NumPy and
-pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the
+and vlnggen), `verilator`, `iverilog`, `yosys`, `magic`, `openroad` with
+the OpenROAD flow scripts under `$FLOW_HOME`, `make`, a C++ compiler
+(`g++`, which vlnggen and Verilator call) and Python 3 with NumPy, SciPy
+and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the
 project's sign-off command and is not part of this repository. On a fresh
 machine, as root, the following lines install what the EDA tools do not
 bring. `.ci/run` runs the same lines.
 
     apt-get update
     apt-get install -y --no-install-recommends make g++ patch
-    python3 -m pip install pytest numpy
+    python3 -m pip install pytest numpy scipy
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`.
 
 The main job converts the 32 code centres of the sweep at the typical
-corner and prints each input, its code and the expected code.
+corner, runs the model at the same inputs, and prints the figures of the
+sweep. The run's command.log holds each input with its code, the expected
+code and the model's code.
 
     make sweep
 
@@ -150,15 +153,12 @@ The project's own tests run with the following command.
 
 ## 5 Open items
 
-The model of the converter (INL, DNL, SNDR and its agreement with the
-sweep), the self-checking logic bench with its reset test, the OpenROAD
-flow of the controller, and the ladder and bubble-filter faults are not
-built yet. The drawn comparator misses the recovery row because of the
-wiring load on its preamp output (see the layout notes, section 10). Each
-stands in `signoff/pending` with its reason, and CI prints that list. The
-nominal systematic transition error is shown under 0.5 mV at tt and
-ss_cold only, and is at most 0.5 mV at ss_hot and ff_cold (sweep notes,
-Systematic transition error).
+The drawn comparator misses the recovery row because of the wiring load
+on its preamp output (see the layout notes, section 10). The row stands in
+`signoff/pending` with its reason and four recorded attempts, and CI
+prints that list. The nominal systematic transition error is shown under
+0.5 mV at tt and ss_cold only, and is at most 0.5 mV at ss_hot and
+ff_cold (sweep notes, Systematic transition error).
 
 The longer runs outside CI are `make transitions`, `make sweep-mismatch`
 and `make crossings`. Their figures are in the sweep and crossing design
@@ -170,7 +170,8 @@ notes.
 |---|---|
 | design/ | xschem leaf cells, the SPICE upper levels (ladder, bank, core, lairs_top) and the comparator's Magic script |
 | rtl/ | The controller lairs_ctrl |
-| sim/ | One folder for each bench, with its deck and any script |
+| sim/ | One folder for each bench, with its deck and any script, and the model of the converter in sim/model/ |
+| flow/ | The OpenROAD flow script of the controller, its configuration and constraints |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review, design notes and the layout plot with its generator |
+| doc/ | Datasheet, design review, design notes, and the plots with their generators |
 | tests/ | Tests of the project's own measurement code, and the planted faults in tests/faults/ |
