@@ -120,3 +120,14 @@ width. In a copy of the project with the patch and ``make netlists``,
 ``signoff sim signoff/lairs.toml model --corner tt`` gave dnl_p95_lsb
 0.952 and inl_p95_lsb 0.763, and both rows were missed. The doubled unit
 is code 16r + 4 of every row, which is 1.88 LSB wide.
+
+The agreement row compares codes at the code centres, where a threshold
+error of less than half an LSB changes no code, so only a gross slip in
+the model can fail it. To show that it can fail, a copy of the model
+whose fine step read the taps of the row above the selected one was run
+against the codes of the tt sweep at 6 MHz (``signoff sim
+signoff/lairs.toml sweep --corner tt``), with the blocks simulated again,
+and gave model_diff_lsb 15. That slip is kept as ``fault_model_fine_row``
+(tests/faults/model_fine_row.patch). A fault on the sweep row would rerun
+all eight sweeps, so the fault runs the model's own tests, which fail at
+five points including test_ideal_codes_at_centres.

@@ -13,6 +13,21 @@ including the first after reset and the first after the idle gap. The
 inputs alternate between the two ends of the scale, so every comparator
 input swings by most of the range between conversions.
 
+Command bench
+-------------
+
+The sweep is a command bench (sim/sweep/sweep.py), because its model
+needs block simulations at the same corner in the same run. The script
+writes the deck sim/sweep/sweep.sp behind the corner's header and cell
+netlist, as signoff does for a plain deck, with the corner's parameters
+repeated after the deck so that they win over its defaults (fclk among
+them). It then reads the codes and slack as before (sim/sweep/codes.py),
+simulates the nominal ladder and the offset bench with the reference on
+its own tap and after coarse saturation either way, and prints
+model_diff_lsb. At tt and 6 MHz (``signoff sim signoff/lairs.toml sweep
+--corner tt``) the deck took 26 minutes and the block runs 4.5 minutes,
+with 0 wrong codes, 91.2 ns of capture slack and model_diff_lsb 0.
+
 No operating point
 ------------------
 
