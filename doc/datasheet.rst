@@ -1,0 +1,261 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the LAIRS converter
+.. ----------------------------------------------------------------------
+
+LAIRS 8-bit 1 MS/s two-step semiflash ADC
+=========================================
+
+1 Description
+-------------
+
+LAIRS is an 8-bit analog-to-digital converter for IHP SG13G2 that converts
+0 to 1.2 V at 1 MS/s from a 4 MHz clock. One bank of 15 auto-zeroed,
+capacitively coupled comparators makes both the coarse and the fine
+decision of a two-step conversion against a ladder of 256 equal rppd
+units. Each comparator holds the sample on its own input capacitor, so
+the converter has no sample-and-hold, no DAC and no residue amplifier.
+The analog blocks use sg13_hv devices on VDDA (3.0 to 3.6 V). The
+controller is synthesised to sg13g2_stdcell on VDDD (1.08 to 1.32 V). The
+operating range is -40 to 125 C.
+
+The source of every figure is given as model (the behavioural model with
+its parameters from block simulations at the same corner), schematic
+(transistors, the comparator included as drawn where so marked), or
+extracted (the comparator's netlist extracted from its layout, the other
+blocks on their schematics). Unless stated otherwise, the figures come
+from the clean-clone CI run named in section 9 and give the worst of the
+corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C)
+and ff_cold (3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V.
+
+2 Ports
+-------
+
+The top cell lairs_top has the ports in the following table.
+
+==========================  =========  ======  ===================================================
+Port                        Direction  Domain  Function
+==========================  =========  ======  ===================================================
+vin                         input      analog  Input, 0 to 1.2 V, driven through 1 kOhm
+vrefp, vrefn                input      analog  Ladder top (1.2 V) and bottom (0 V)
+clk                         input      VDDD    Clock, 4 MHz (6 MHz for 1.5 MS/s)
+rst_n                       input      VDDD    Asynchronous reset, active low
+start                       input      VDDD    A rising edge starts one conversion; held high,
+                                               conversions follow back to back
+d0 to d7                    output     VDDD    Result, updated with eoc
+eoc                         output     VDDD    High for one clock period when the result is new
+vdda, vssa, vddd, vssd      supply             Analog (3.3 V) and logic (1.2 V) supplies
+==========================  =========  ======  ===================================================
+
+3 Timing
+--------
+
+A conversion takes four clock periods. The input is sampled when the
+auto-zero switches open, a few nanoseconds after the rising clock edge
+that ends cycle 0. The phases are given in the following table.
+
+=======  ========================  ======================================================
+Cycle    Phase                     State
+=======  ========================  ======================================================
+0        sample and auto-zero      input and auto-zero switches closed, reference lines
+                                   on the coarse taps
+1        coarse                    auto-zero switches open first (the sampling instant),
+                                   then the input switch, then the reference switch
+                                   closes; coarse word captured at the end
+2, 3     fine                      reference lines on the 15 taps of the selected row;
+                                   fine word captured at the end of cycle 3
+=======  ========================  ======================================================
+
+start passes two synchroniser flops, so cycle 0 of the first conversion
+begins three clock periods after the period in which start rises. data
+and eoc change on the clock edge after cycle 3, and eoc stays high for one
+period. With start held high, eoc rises every four periods. A start that
+is high when rst_n is released starts a conversion. While a conversion
+runs, a start pulse of one period that is sampled only at the clock edge
+ending cycle 0 starts nothing, and one sampled at a later edge of the
+conversion starts the next conversion (logic bench design notes, section
+6). Reset and idle hold the cycle 0 state, so the comparators stay in
+auto-zero.
+
+The switching figures of the blocks are given in the following table.
+
+==========================================================  ==========  ============  ==================
+Figure                                                      Limit       Value         Source
+==========================================================  ==========  ============  ==================
+Least gap between successive switch edges (phases)          2 ns min    2.55 ns       schematic
+Largest gap between successive switch edges (phases)        8 ns max    6.10 ns       schematic
+Least slack from the last comparator edge to its capture    50 ns min   149.9 ns      extracted
+1 mV decided after coarse saturation (delay)                120 ns max  149.2 ns      extracted, missed
+==========================================================  ==========  ============  ==================
+
+4 Transfer function
+-------------------
+
+Because all 256 units are equal, the transitions of the nominal converter
+lie at k LSB (k = 1 to 255), with LSB = 1.2 V / 256 = 4.6875 mV. Code k
+spans k to k + 1 LSB, so its centre lies at (k + 0.5) LSB, half an LSB
+above the transition. This is the ladder's systematic half-LSB offset.
+Every transition lies half an LSB above that of a converter whose code
+centres sit at k LSB, and inputs from 0 V to 4.69 mV give code 0.
+
+The comparators shift every threshold by a few tenths of a millivolt,
+which the model takes from the offset bench at each corner. The
+threshold lies 0.23 mV (ss_cold) to 0.34 mV (ff_cold) below its tap
+(model parameter injection). Measured on the whole converter with inputs
+at known distances from the transitions (``make transitions``, outside
+CI), the nominal systematic error is at most 0.461 mV at tt, 0.477 mV at
+ss_cold and 0.500 mV at ss_hot and ff_cold. Transitions 128 and 247 come
+early by up to 0.5 mV, and transitions 8 and 72 lie within 0.31 mV of
+their places (sweep design notes, Systematic transition error).
+
+The transfer curve of the model around mid-scale at the corner of the
+largest INL is shown in the following figure.
+
+.. image:: transfer.png
+
+5 Electrical characteristics
+----------------------------
+
+The characteristics are given in the following table. The limits are
+those of the specification.
+
+==========================================================  ==============  ==============  ====================
+Characteristic                                              Limit           Value           Source
+==========================================================  ==============  ==============  ====================
+Resolution                                                                  8 bits
+Input range                                                                 0 to 1.2 V
+Code error at the 32 code centres, every corner, 4 MHz      1 LSB max       0 LSB           extracted
+Code error at the 32 code centres, every corner, 6 MHz      1 LSB max       0 LSB           extracted
+Model against transistor codes at the same points           1 LSB max       0 LSB           model, extracted
+INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.124 LSB       model
+DNL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.094 LSB       model
+SNDR, near-Nyquist sine, reached by 95 % of the draws       45 dB min       49.7 dB         model
+Comparator offset after auto-zero, 20 seeds, untrimmed      1.2 mV max      0.45 mV         extracted
+Comparator input-referred noise at 125 C                    0.5 mV max      0.19 mV         extracted, estimate
+Phase margin of the auto-zero loops                         60 deg min      74.9 deg        schematic
+Start-up, self-biased nodes within 1 % after supply ramp    10 us max       2.48 us         schematic
+==========================================================  ==============  ==============  ====================
+
+The noise is an estimate, because ngspice has no periodic noise analysis.
+It adds the .noise of the compare state, the noise of the auto-zero state
+sampled on C1, and the kT/C of C2 referred to the input.
+
+The model's INL, DNL and SNDR at each corner, from the model bench of the
+same run, are given in the following table with two of its parameters.
+The noise there is the noise bench's estimate at the corner's own
+temperature.
+
+==========  ===========  ===========  ========  ==============  =============
+Corner      inl_p95_lsb  dnl_p95_lsb  sndr_db   offset_sigma    noise_rms
+==========  ===========  ===========  ========  ==============  =============
+tt          0.121        0.094        49.72     0.035 mV        0.157 mV
+ss_hot      0.123        0.094        49.72     0.027 mV        0.168 mV
+ss_cold     0.116        0.094        49.74     0.031 mV        0.131 mV
+ff_cold     0.124        0.094        49.72     0.043 mV        0.149 mV
+==========  ===========  ===========  ========  ==============  =============
+
+Histogram INL and DNL of the first mismatch draw at the corner of the
+largest INL are shown in the following figure.
+
+.. image:: linearity.png
+
+The spectrum of the near-Nyquist sine (2047 cycles in 4096 samples) for
+the same draw is shown in the following figure.
+
+.. image:: spectrum.png
+
+The offset of the extracted comparator over 20 seeds at each corner is
+shown in the following figure.
+
+.. image:: offset.png
+
+The model is static. The input's settling onto the bank's input
+capacitors, the kick of the bank on the reference lines and the timing
+of the sampling edge are not in it, and it is compared with the
+transistors only at the 32 code centres of the sweep.
+
+6 Power
+-------
+
+The power at tt and 1 MS/s, from four conversions of the whole converter
+with the synthesised controller as sg13g2 transistors (schematic, the
+comparator extracted), is given in the following table.
+
+==========================================  ==========
+Part                                        Power
+==========================================  ==========
+Every VDDA block                            1.973 mW
+Ladder, from the reference                  0.257 mW
+Controller (VDDD)                           0.012 mW
+Switch buffers and level_down (VDDD)        0.001 mW
+Total                                       2.243 mW
+==========================================  ==========
+
+The VDDA figure holds the comparators, bias, phase_gen and the level
+shifters. The controller's power counts only when its data and eoc equal those of
+the d_cosim controller at every eoc (ctrl_match = 1).
+
+7 Area
+------
+
+The area of each block is given in the following table, from
+``python3 doc/area.py`` with the drawn comparator's area and the
+controller's area from the flow. The drawn comparator's area is that of
+its layout. The controller's is the standard-cell area of the OpenROAD
+flow. The other blocks are estimates from their devices. Their
+transistor footprints are scaled by the ratio that the drawn comparator
+shows between its area less its capacitors and its transistor footprint,
+and their resistors and capacitors are taken at their footprint.
+
+==============  =====  ===========  ============  =============================================
+Block           Count  Each (um2)   Total (um2)   Source
+==============  =====  ===========  ============  =============================================
+comparator      15     6366         95490         extracted layout
+ladder_row      16     3093         49486         estimate, transistors x 12.26 plus passives
+level_up        18     1357         24421         estimate, transistors x 12.26 plus passives
+phase_gen       1      10917        10917         estimate, transistors x 12.26 plus passives
+bias            1      7364         7364          estimate, transistors x 12.26 plus passives
+lairs_ctrl      1      4242         4242          OpenROAD flow, standard cells
+level_down      15     259          3888          estimate, transistors x 12.26 plus passives
+sg13g2_buf_4    18     15           261           Liberty area
+Total                               196069
+==============  =====  ===========  ============  =============================================
+
+The factor holds the comparator's wiring channels, so it may overstate
+the area of a block that is drawn more densely.
+
+The drawn comparator is shown in the following figure.
+
+.. image:: comparator_layout.png
+
+8 Controller implementation
+---------------------------
+
+The controller was placed and routed by the kit's OpenROAD flow at the
+6 MHz period with a 5 % derate. The results are given in the following
+table.
+
+==============================  ==========  ==========
+Figure                          Limit       Value
+==============================  ==========  ==========
+Router violations               0           0
+Worst setup slack, slow, fast   0 ns min    129.6 ns
+Worst hold slack, slow, fast    0 ns min    0.123 ns
+Standard-cell area                          4242 um2
+==============================  ==========  ==========
+
+The self-checking logic bench ran 1652 conversions and 50546 checks
+against the model with 0 failures, and the Icarus reset test
+counted 0 unknown outputs after reset.
+
+9 Source of the figures
+-----------------------
+
+The figures come from one clean-clone run of ``.ci/run`` at commit
+7b15e00 on 2026-12-24, which ran ``signoff run`` on signoff/comparator.toml
+(SIGNOFF PASS) and signoff/lairs.toml (SIGNOFF OPEN, with the recovery
+row on the pending list). The model's corner table comes from the model
+bench of that run, and the plots were drawn from it with
+``python3 doc/plot_model.py build/signoff/lairs``. The systematic error
+of section 4 comes from ``make transitions`` on the same extracted
+comparator, outside CI, and the start pulse behaviour of section 3 from
+the logic notes.

@@ -6,7 +6,8 @@ comparators that make both the coarse and the fine decision. Each
 comparator holds the sample on its own input capacitor, so the converter
 has no sample-and-hold, no DAC and no residue amplifier. The analog blocks
 use sg13_hv devices on VDDA (3.0 to 3.6 V) and the controller uses
-sg13g2_stdcell on VDDD (1.08 to 1.32 V).
+sg13g2_stdcell on VDDD (1.08 to 1.32 V). The datasheet is
+doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -68,22 +69,28 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-0b033b9 on 2026-12-24, which ran `signoff run` on `signoff/comparator.toml`
-and `signoff/lairs.toml`. The run took 69 minutes of wall time on 8
+7b15e00 on 2026-12-24, which ran `signoff run` on `signoff/comparator.toml`
+and `signoff/lairs.toml`. The run took 105 minutes of wall time on 8
 cores. Every analog block is on transistors, and the comparator is the
 netlist extracted from its layout (marked extracted) in both
-configurations. `signoff/comparator.toml` ended SIGNOFF PASS and
-`signoff/lairs.toml` ended SIGNOFF OPEN, with every failure on the list
-in `signoff/pending`. A figure at four corners gives the worst of tt,
-ss_hot, ss_cold and ff_cold, and the margin is its distance from the
-limit. The rows and their limits are given in the following table.
+configurations. Rows marked model come from the behavioural model, whose
+parameters the same run simulated at each corner. `signoff/comparator.toml`
+ended SIGNOFF PASS and `signoff/lairs.toml` ended SIGNOFF OPEN, with
+every failure on the list in `signoff/pending`. A figure at four corners
+gives the worst of tt, ss_hot, ss_cold and ff_cold, and the margin is its
+distance from the limit. The rows and their limits are given in the
+following table.
 
 | Row | Figure | Limit | Corners | Result | Margin |
 |---|---|---|---|---|---|
 | codes_typical | sweep.wrong_codes | 0 | tt | 0 of 32, extracted | met exactly |
 | code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
 | fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
+| model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | 0 LSB at every corner, model against extracted | 1 LSB |
 | capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 149.9 ns at ss_hot, extracted | 99.9 ns |
+| inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.124 LSB at ff_cold, model | 0.376 LSB |
+| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.094 LSB at tt, model | 0.406 LSB |
+| sndr | model.sndr_db | at least 45 dB | four | 49.7 dB at ss_hot, model | 4.7 dB |
 | offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.45 mV at ff_cold, extracted (comparator configuration 0.40 mV) | 0.75 mV |
 | noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.19 mV at ff_cold, extracted, estimate from .noise | 0.31 mV (stretch 0.11 mV) |
 | stability | stability.phase_margin_deg | at least 60 deg | four | 74.9 deg at ff_cold, schematic copy of the comparator | 14.9 deg |
@@ -95,30 +102,52 @@ limit. The rows and their limits are given in the following table.
 | recovery | delay.recovery_ns | at most 120 ns | four | 149.2 ns at ss_hot, 136.0 ns at ss_cold, 121.6 ns at tt, 100.1 ns at ff_cold, extracted | missed by 29.2 ns, pending |
 | power | power.total_mw | at most 3.8 mW | tt | 2.24 mW (analog 1.97, reference 0.26, controller 0.012), extracted | 1.56 mW |
 | ctrl_match | power.ctrl_match | 1 | tt | 1, four eocs compared | met |
-| model_agreement, inl, dnl, sndr | model | | | not built yet | pending |
-| logic_bench, logic_reset, flow rows | logic, flow | | | not built yet | pending |
+| logic_bench | logic.failures | 0 | no corner | 0 failures in 50546 checks | met exactly |
+| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | met exactly |
+| flow_violations | flow.route_violations | 0 | slow and fast Liberty | 0 | met exactly |
+| setup_slack | flow.setup_slack_ns | at least 0 ns | slow and fast Liberty, 6 MHz, 5 % derate | 129.6 ns | 129.6 ns |
+| hold_slack | flow.hold_slack_ns | at least 0 ns | slow and fast Liberty, 5 % derate | 0.123 ns | 0.123 ns |
 
 The drawn comparator has an area of 6366 um2 (comparator.area_um2) and
-192.6 fF of wiring, with zero DRC errors and an LVS match. The planted
-faults fault_startup (125 us against 10 us), fault_s3_dummy (2.30 mV
-against 1.2 mV) and fault_input_finger (LVS mismatch) each failed the
-check that they name in that run.
+192.6 fF of wiring, with zero DRC errors and an LVS match. The controller
+has 4242 um2 of standard cells after the flow (flow.area_um2). The planted
+faults each failed the check that they name in that run, as given in the
+following table.
+
+| Fault | Check | Figure in the fault run |
+|---|---|---|
+| fault_startup | spec:startup | 125 us against 10 us |
+| fault_ladder_unit | spec:dnl | 0.952 LSB against 0.5 LSB |
+| fault_bubble_filter | spec:logic_bench | 246 failures |
+| fault_s3_dummy | spec:offset | 2.30 mV against 1.2 mV |
+| fault_input_finger | lvs | 14 layout devices against 13 in the schematic |
+
+The fault fault_model_fine_row came after that run. It was run alone
+with `signoff run --only faults` on a scratch configuration that holds
+only that fault, where the model's tests failed as it requires.
 
 The run times of that run are given in the following table. Each run is
-one single-threaded ngspice process, and its time is the time from its
-deck being written to its log being closed.
+one single-threaded process, and its time is the time from its deck or
+header being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| sweep at 4 MHz and 6 MHz | 8 | 26.0 min | 190.3 min |
-| offset, both configurations | 160 | 1.4 min | 97.9 min |
-| delay | 4 | 5.7 min | 22.4 min |
-| power | 1 | 29.4 min | 29.4 min |
-| phases, startup, shifter, stability, noise, probe | 27 | 0.2 min | 1.3 min |
+| sweep at 4 MHz and 6 MHz, with its model blocks | 8 | 33.4 min | 251.3 min |
+| model | 4 | 18.5 min | 41.0 min |
+| offset, both configurations | 160 | 1.3 min | 96.7 min |
+| delay | 4 | 8.2 min | 30.7 min |
+| power | 1 | 37.0 min | 37.0 min |
+| flow | 1 | 1.7 min | 1.7 min |
+| logic | 1 | 0.2 min | 0.2 min |
+| phases, startup, shifter, stability, noise, probe | 23 | 0.2 min | 1.6 min |
 
-The sweep is over its 16 CPU-minute budget in this run, in which eight
-sweeps shared the cores with the other benches. Alone it took 15.4 CPU-minutes on the schematic comparator (sweep
-notes), and it was not timed alone on the extracted one.
+The fault runs took 1181 s in `signoff/lairs.toml` and 789 s in
+`signoff/comparator.toml`, as the sign-off log gives them. The whole run
+is far over the 30 minutes at which CI aims. Each sweep is
+over its 16 CPU-minute budget with eight sweeps sharing the cores with
+the other benches, and its model blocks add about 4.5 minutes (sweep
+notes). Alone the sweep took 15.4 CPU-minutes on the schematic
+comparator, and it was not timed alone on the extracted one.
 
 ## 4 Use
 
