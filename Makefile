@@ -13,6 +13,12 @@ LEAF_NET  := $(foreach s,$(LEAF_SCH),$(NETLIST)/$(notdir $(basename $(s))).spice
 
 export PDK_ROOT PDK
 
+# Magic stops with a segmentation fault when HOME is unset, so an unset
+# HOME gets a fresh folder of its own.
+ifeq ($(strip $(HOME)),)
+export HOME := $(shell mktemp -d)
+endif
+
 .PHONY: all netlists cosim ctrl layout sweep test signoff clean
 .PHONY: transitions sweep-mismatch crossings
 
