@@ -360,3 +360,13 @@ Corner     wrong_codes  code_error     capture_slack_ns
 ss_hot     0, 0, 0      0 LSB          149.6 to 152.7
 ff_cold    0, 0, 0      0 LSB          185.6 to 187.3
 =========  ===========  =============  ==================
+
+No HOME for magic
+-----------------
+
+``env -u HOME make sweep`` in a fresh clone stopped before the sweep ran,
+because magic crashed (signal 11) in signoff's extraction of the
+comparator when HOME was unset. With HOME set to an empty folder it ran.
+The Makefile now gives itself a fresh HOME when none is set, and the same
+command then converted all 32 points at tt and 6 MHz with
+model_diff_lsb 0.
