@@ -27,7 +27,7 @@ endif
 
 all: netlists cosim ctrl layout
 
-netlists: $(LEAF_NET)
+netlists: $(LEAF_NET) $(NETLIST)/ladder.spice
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -41,6 +41,10 @@ $(NETLIST)/%.spice: design/$$*/$$*.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(NETLIST) -N $*.spice $<
 	@test -s $@
+
+# The drawn ladder is checked against its upper level with the row in it
+$(NETLIST)/ladder.spice: design/ladder/ladder.spice $(NETLIST)/ladder_row.spice
+	cat $^ > $@
 
 # ----------------------------------------------------------------------
 # Controller library for d_cosim
@@ -87,22 +91,25 @@ $(CTRL): rtl/lairs_ctrl.sv sim/power/ctrl_spice.py
 	    $(STDCELL)/spice/sg13g2_stdcell.spice > $@
 
 # ----------------------------------------------------------------------
-# Comparator layout from Magic
+# Layouts from Magic
 # ----------------------------------------------------------------------
 
 MAGICRC   := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-LAYOUT    := $(BUILD)/layout/comparator.mag
+DRAWN     := comparator ladder_row ladder
+LAYOUTS   := $(foreach cell,$(DRAWN),$(BUILD)/layout/$(cell)/$(cell).mag)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-# The generator names each device cell by a hash of its sizes, so the
-# folder is emptied first to drop cells of old sizes.
-$(LAYOUT): design/comparator/comparator.tcl
+# The generator names each device cell by a hash of its sizes, so each
+# cell's folder is emptied first to drop cells of old sizes.
+$(BUILD)/layout/%.mag: design/$$(notdir $$*)/$$(notdir $$*).tcl $$(wildcard design/$$(notdir $$*)/*.py)
 	rm -rf $(dir $@)
 	@mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< \
-	    > $(BUILD)/layout.log 2>&1 < /dev/null
+	    > $(dir $@)magic.log 2>&1 < /dev/null
 	@test -s $@
+
+$(BUILD)/layout/ladder/ladder.mag: $(BUILD)/layout/ladder_row/ladder_row.mag
 
 # ----------------------------------------------------------------------
 # Runs

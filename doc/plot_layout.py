@@ -12,7 +12,7 @@ import os
 import pya
 
 root   = os.getcwd()
-source = os.path.join(root, "build/layout/comparator.gds")
+source = os.path.join(root, "build/layout/comparator/comparator.gds")
 target = os.path.join(root, "doc/comparator_layout.png")
 tech   = os.path.join(os.environ["PDK_ROOT"],
                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")

@@ -75,6 +75,8 @@ def main(path):
     print(f"{'net':8s} {'wiring_fF':>10s}")
     for net, farad in sorted(total.items(), key=lambda item: -item[1]):
         print(f"{net:8s} {farad * 1e15:10.2f}")
+    if not all(net in total for net in HELD):
+        return
     print()
     print(f"{'clock':8s} {'ginv_aF':>9s} {'gnon_aF':>9s} {'diff_aF':>9s}")
     for clock, inv, non, diff in held_table(found):

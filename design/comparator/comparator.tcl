@@ -39,7 +39,7 @@ set caps {
 # Ports in the schematic's order
 set ports {vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out}
 
-set folder [file normalize build/layout]
+set folder [file normalize build/layout/comparator]
 file mkdir $folder
 
 foreach {name device w l nf} $sizes {

@@ -55,6 +55,26 @@ Cwire_vcm    vcm    vssa  100f
 Xladder      vssa vrefp vrefn rowsel0 rowsel1 rowsel2 rowsel3 rowsel4 rowsel5 rowsel6 rowsel7 rowsel8 rowsel9 rowsel10 rowsel11 rowsel12 rowsel13 rowsel14 rowsel15 allow
 +            ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 ladder
 
+* Reference lines from the ladder to their comparators, about 150 um of
+* Metal3 each, and the ladder's ends to the pins
+Cwire_ref1   ref1    vssa  20f
+Cwire_ref2   ref2    vssa  20f
+Cwire_ref3   ref3    vssa  20f
+Cwire_ref4   ref4    vssa  20f
+Cwire_ref5   ref5    vssa  20f
+Cwire_ref6   ref6    vssa  20f
+Cwire_ref7   ref7    vssa  20f
+Cwire_ref8   ref8    vssa  20f
+Cwire_ref9   ref9    vssa  20f
+Cwire_ref10  ref10   vssa  20f
+Cwire_ref11  ref11   vssa  20f
+Cwire_ref12  ref12   vssa  20f
+Cwire_ref13  ref13   vssa  20f
+Cwire_ref14  ref14   vssa  20f
+Cwire_ref15  ref15   vssa  20f
+Cwire_vrefp   vrefp  vssa  20f
+Cwire_vrefn   vrefn  vssa  20f
+
 Xbank        vdda vssa vddd vssd vin vcm vbn az1 az1_n az2 az2_n smp cmp
 +            ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
 +            dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 bank

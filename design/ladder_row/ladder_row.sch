@@ -432,3 +432,27 @@ C {devices/iopin.sym} -300 -680 0 0 {name=p18 lab=ref13}
 C {devices/iopin.sym} -300 -620 0 0 {name=p19 lab=ref14}
 C {devices/iopin.sym} -300 -560 0 0 {name=p20 lab=ref15}
 C {devices/iopin.sym} -300 -500 0 0 {name=p21 lab=coarse}
+C {sg13g2_pr/rppd.sym} -700 -50 0 0 {name=R17
+w=15u
+l=1u
+model=rppd
+body=vssa
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -700 -80 0 0 {name=l97 sig_type=std_logic lab=bot}
+C {devices/lab_pin.sym} -700 -20 0 0 {name=l98 sig_type=std_logic lab=bot}
+C {sg13g2_pr/rppd.sym} -700 -150 0 0 {name=R18
+w=15u
+l=1u
+model=rppd
+body=vssa
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} -700 -180 0 0 {name=l99 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} -700 -120 0 0 {name=l100 sig_type=std_logic lab=top}
+T {dummy units at the row ends, each shorted
+to its end so no current flows in it} -660 -130 0 0 0.15 0.15 {}

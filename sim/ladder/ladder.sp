@@ -29,6 +29,7 @@ Xs2    line  cmp   cin   vssa  sg13_hv_nmos  w=2u   l=0.45u  ng=1  m=1
 Xc1    cin   gate  cap_cmim  w=18u  l=18u  m=1
 Xgate  vssa  gate  vssa  vssa  sg13_hv_nmos  w=40u  l=1u     ng=4  m=1
 Rgate  gate  vgate  1G
+Cwire  line  vssa   20f
 .ends line_load
 
 .subckt bank_load vssa cmp vgate ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15

@@ -118,10 +118,12 @@ Ceoc   eoc  0  10f
 * Analysis
 * ----------------------------------------------------------------------
 
-* Trapezoidal integration with steps of up to 50 ns takes a third less time
-* than gear with 10 ns and follows a reference run at reltol 1e-5 more
-* closely. KLU is 20 % faster than the default solver here.
-.options klu method=trap
+* Gear integration with steps of up to 50 ns. Trapezoidal integration ran
+* about a fifth faster, but its start-up stopped with "timestep too small"
+* at ff_cold on the redrawn comparator, and again at ss_cold when the supply
+* ramp was made 400 ns long (sweep notes, The ff_cold sweeps stop). KLU is
+* 20 % faster than the default solver here.
+.options klu method=gear
 .tran 10n {edge(again + 4 + 64) + per/2} 0 50n uic
 .save v(src) v(vrefp) v(vrefn) v(clk) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
 +     v(xadc.dn1)  v(xadc.dn2)  v(xadc.dn3)  v(xadc.dn4)  v(xadc.dn5)
