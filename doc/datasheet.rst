@@ -65,6 +65,11 @@ Cycle    Phase                     State
                                    fine word captured at the end of cycle 3
 =======  ========================  ======================================================
 
+Odd rows of the ladder are drawn mirrored, so they present their taps to
+the reference lines in reverse order. The controller reverses the fine
+word of an odd row before it counts it, so the code does not depend on
+the row's orientation.
+
 start passes two synchroniser flops, so cycle 0 of the first conversion
 begins three clock periods after the period in which start rises. data
 and eoc change on the clock edge after cycle 3, and eoc stays high for one

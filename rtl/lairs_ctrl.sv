@@ -45,6 +45,16 @@ module lairs_ctrl (
         return 4'($countones(filtered));
     endfunction
 
+    // Odd rows of the ladder are drawn mirrored, so there comparator k
+    // reads tap 16 - k. The fine word of an odd row is put back in tap
+    // order before the filter.
+    function automatic logic [14:0] reversed(input logic [14:0] word);
+        logic [14:0] flipped;
+        for (int k = 0; k < 15; k++)
+            flipped[k] = word[14 - k];
+        return flipped;
+    endfunction
+
     // ------------------------------------------------------------------
     // Phase sequence
     // ------------------------------------------------------------------
@@ -86,14 +96,19 @@ module lairs_ctrl (
     // Coarse and fine capture
     // ------------------------------------------------------------------
 
+    // One filter serves both steps, so the word of an odd row is reversed
+    // only in cycle 3.
+    wire [14:0] counted = last_cycle && row[0] ? reversed(therm) : therm;
+    wire [3:0]  count   = ones_count(counted);
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             row  <= '0;
             data <= '0;
             eoc  <= 1'b0;
         end else begin
-            if (busy && cycle == 2'd1) row <= ones_count(therm);
-            if (last_cycle)            data <= {row, ones_count(therm)};
+            if (busy && cycle == 2'd1) row <= count;
+            if (last_cycle)            data <= {row, count};
             eoc <= last_cycle;
         end
 
@@ -112,7 +127,7 @@ module lairs_ctrl (
         end else begin
             sample <= cycle_next == 2'd0;
             allow  <= !fine_next;
-            rowsel <= fine_next ? 16'(1) << (cycle == 2'd1 ? ones_count(therm) : row) : '0;
+            rowsel <= fine_next ? 16'(1) << (cycle == 2'd1 ? count : row) : '0;
         end
 
 endmodule

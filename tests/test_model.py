@@ -33,6 +33,12 @@ def transition(taps, comparator, code, step=LSB / 2000, offset=None):
     return high
 
 
+def fine_tap(row, k):
+    """Tap of row that comparator k reads in the fine step. Odd rows are
+    drawn mirrored."""
+    return model.UNITS - k if row % 2 else k
+
+
 # ----------------------------------------------------------------------
 # Ladder
 # ----------------------------------------------------------------------
@@ -40,6 +46,21 @@ def transition(taps, comparator, code, step=LSB / 2000, offset=None):
 def test_ideal_codes_at_centres():
     centres = (np.arange(model.CODES) + 0.5) * LSB
     assert (model.convert(centres, ideal_taps(), model.Comparator()) == np.arange(model.CODES)).all()
+
+
+def test_ideal_ramp_gives_each_code_once():
+    ramp = np.arange(1, 8 * model.CODES) * LSB / 8
+    codes = model.convert(ramp, ideal_taps(), model.Comparator())
+    assert (np.diff(codes) >= 0).all()
+    assert (np.unique(codes) == np.arange(model.CODES)).all()
+
+
+@pytest.mark.parametrize("row", [4, 5])
+def test_fine_word_comes_in_comparator_order(row):
+    code, coarse, fine = model.convert((16 * row + 3.5) * LSB, ideal_taps(), model.Comparator(), words=True)
+    assert code[0] == 16 * row + 3
+    assert (coarse[0] == (np.arange(1, 16) <= row)).all()
+    assert list(np.flatnonzero(fine[0]) + 1) == ([13, 14, 15] if row % 2 else [1, 2, 3])
 
 
 def test_double_unit_widens_its_code():
@@ -110,12 +131,16 @@ def test_injection_moves_every_transition_by_its_sign():
             == pytest.approx(code * LSB - shift, abs=LSB / 500)
 
 
-def test_fine_step_takes_the_shift_of_its_coarse_side():
+# Comparators 1 to r saw the input above their coarse taps. In row 5 tap
+# 12 is read by comparator 4 and tap 3 by comparator 13.
+@pytest.mark.parametrize("row, above, below", [(6, 3, 9), (5, 12, 3)])
+def test_fine_step_takes_the_shift_of_its_coarse_side(row, above, below):
     taps = ideal_taps()
     comparator = model.Comparator(after_above=0.3e-3, after_below=-0.6e-3)
-    # Row 5: comparators 1 to 5 saw the input above their coarse taps
-    assert transition(taps, comparator, 16 * 5 + 3) == pytest.approx((16 * 5 + 3) * LSB + 0.3e-3, abs=LSB / 500)
-    assert transition(taps, comparator, 16 * 5 + 9) == pytest.approx((16 * 5 + 9) * LSB - 0.6e-3, abs=LSB / 500)
+    code = 16 * row + above
+    assert transition(taps, comparator, code) == pytest.approx(code * LSB + 0.3e-3, abs=LSB / 500)
+    code = 16 * row + below
+    assert transition(taps, comparator, code) == pytest.approx(code * LSB - 0.6e-3, abs=LSB / 500)
 
 
 def test_coarse_transition_takes_the_injection():
@@ -149,11 +174,13 @@ def test_comparator_of_the_row_takes_the_after_above_shift(row):
     taps = ideal_taps()
     comparator = model.Comparator(after_above=0.3e-3, after_below=-0.6e-3)
 
-    # Comparator k = row saw the input above its coarse tap 16 row
-    code = 16 * row + row
+    # Comparator k = row saw the input above its coarse tap 16 row, and
+    # comparator row + 1 saw it below
+    code = 16 * row + fine_tap(row, row)
     assert transition(taps, comparator, code) == pytest.approx(code * LSB + 0.3e-3, abs=LSB / 500)
     if row < model.COMPARATORS:
-        assert transition(taps, comparator, code + 1) == pytest.approx((code + 1) * LSB - 0.6e-3, abs=LSB / 500)
+        code = 16 * row + fine_tap(row, row + 1)
+        assert transition(taps, comparator, code) == pytest.approx(code * LSB - 0.6e-3, abs=LSB / 500)
 
 
 @pytest.mark.parametrize("shift", [0.8e-3, -0.8e-3])
@@ -166,6 +193,20 @@ def test_offset_moves_its_coarse_transition_only(k, shift):
         expected = 16 * row * LSB + (shift if row == k else 0.0)
         assert transition(taps, model.Comparator(), 16 * row, offset=offset) \
             == pytest.approx(expected, abs=LSB / 500)
+
+
+@pytest.mark.parametrize("k", [1, 4, 15])
+def test_offset_moves_its_fine_transition_in_every_row(k):
+    taps = ideal_taps()
+    shift = 0.8e-3
+    offset = np.zeros(model.COMPARATORS)
+    offset[k - 1] = shift
+    for row in range(model.ROWS):
+        for tap in range(1, model.UNITS):
+            code = 16 * row + tap
+            expected = code * LSB + (shift if tap == fine_tap(row, k) else 0.0)
+            assert transition(taps, model.Comparator(), code, offset=offset) \
+                == pytest.approx(expected, abs=LSB / 500), f"row {row} tap {tap}"
 
 
 # ----------------------------------------------------------------------

@@ -12,6 +12,13 @@ row r drives ref(r+1). Row 15 has its allow gate on vssa and its coarse
 node on a net of its own. Each reference line carries 50 fF of estimated
 wire and each row junction 20 fF.
 
+Odd rows are drawn mirrored, so that the link from one row into the next
+is short. The reference lines run straight across all rows, one above
+each tap, so fine tap j of an odd row lands on line 16 - j, and the
+netlist connects the fine switches of odd rows to ref15 down to ref1. The
+coarse lines are not affected. The controller and the model reverse the
+fine word of an odd row, so the code stays 16r + f.
+
 The figures below come from ``signoff sim signoff/lairs.toml ladder
 --corner NAME``, with vrefp at 1.2 V through 10 Ohm. Every line is loaded
 by a held S2 switch into C1, which ends on the gate of a 40u/1u input
@@ -64,6 +71,12 @@ through the same Thevenin resistance, took 62.5 ns at ss_hot
 to come within 0.1 LSB, timed from the row switch gate at half swing
 (``signoff sim signoff/lairs.toml delay --corner ss_hot``, units
 w=12u). The stand-in loads of the ladder bench gave 37 ns for row 4.
+
+The settling figures of these notes were simulated before the odd rows
+were mirrored. Line 1 now enters tap 191 of row 11 and tap 255 of row 15,
+and the delay bench follows it there. The net charge of a row is the same
+in either orientation, but each line of an odd row moves by a different
+step, and the figures of rows 11 and 15 have not been simulated again.
 
 The time is set by charge, not by the switches. When the lines move from
 the coarse taps into row r, they move a net charge of (240 r - 1800) LSB

@@ -51,12 +51,19 @@ user to expect.
 2 Bubble removal
 ----------------
 
+Odd rows of the ladder are drawn mirrored, so in the fine step they
+present their taps to the comparators in reverse order, and comparator k
+reads tap 16 - k of an odd row. The controller therefore reverses the fine
+word of an odd row into tap order before the filter. The coarse word is
+always in tap order.
+
 Each bit of a thermometer word takes the majority of itself and its two
-neighbours. A one is assumed below comparator 1 and a zero above comparator
-15, and the count of ones of the filtered word is r (coarse) or f (fine). A
-lone bubble inside the ones or the zeros is removed. Next to the transition
-the filter gives the counts in the following table, where the words are
-written with comparator 1 on the left.
+neighbours. A one is assumed below the first tap and a zero above the
+last, and the count of ones of the filtered word is r (coarse) or f
+(fine). A lone bubble inside the ones or the zeros is removed. Next to the
+transition the filter gives the counts in the following table, where the
+words are written in tap order with the first tap on the left. For the
+coarse word and the fine word of an even row that is comparator 1 first.
 
 ===============  ====  =====  ==================================================
 Word             Ones  Count  Case
@@ -84,8 +91,11 @@ the model counts one of them differently.
 The Verilator testbench reads one line per conversion: the coarse and fine
 words as comp_n, the row and the code that the model gives for them, a
 stream number and a start pulse width. The words come from the model's
-``convert`` with the ideal ladder, and the expected row and code from its
-``thermometer_count``. The vector groups are given in the following table.
+``convert`` with the ideal ladder, in comparator order as the controller
+receives them. The expected row and code come from its
+``thermometer_count``, with the fine word of an odd row reversed first,
+and the script stops with an error if that code differs from the model's.
+The vector groups are given in the following table.
 
 ==================================  ===========  =============================================
 Group                               Conversions  Start
@@ -95,7 +105,8 @@ Random inputs, 0 to 1.2 V, seeded   400          streams of 25, back to back
 0.1 LSB below and above each tap    510          streams of 25, back to back
 Near transitions, offset and noise  300          streams of 25, back to back
 Directed coarse words               93           single, fine word of 6 ones
-Directed fine words                 93           single, coarse word of 9 ones
+Directed fine words, even row       93           single, coarse word of 8 ones
+Directed fine words, odd row        93           single, coarse word of 9 ones
 ==================================  ===========  =============================================
 
 The nominal model only gives clean thermometer words, so the bubbles come
@@ -104,7 +115,12 @@ and 1 LSB rms noise, which gives bubbles in 55 of the 300 fine words but
 in none of the coarse words, whose taps are 16 LSB apart. The directed group
 holds a lone zero and a lone one at each of the 15 positions, all zeros
 and all ones, the patterns 01, 001, 011, 0101 and 0011 above every number
-of ones, and the words of section 2.
+of ones, and the words of section 2. These words are in tap order. In row
+9 they reach comp_n reversed, as the comparators of an odd row give them,
+so the controller must reverse them back to count them right. The fine
+word of 6 ones that goes with a directed coarse word is reversed in the
+same way when the coarse word selects an odd row. Of the 1745 conversions,
+862 fall in odd rows.
 
 Inputs change at the falling clock edge and outputs are checked there.
 The coarse word is shown only in cycle 1. The fine word is shown in cycles
@@ -176,10 +192,10 @@ RTL                                             failures  reset_unknown_outputs 
 lairs_ctrl                                      0         0                      none
 busy and cycle left out of the reset            0         19                     sample, allow,
                                                                                  rowsel, eoc
-start_meta, start_sync and start_last left      77        4                      allow, rowsel[9],
+start_meta, start_sync and start_last left      78        4                      allow, rowsel[9],
 out of the reset                                                                 rowsel[0], eoc
 data left out of the reset                      24        8                      data
-Bubble filter fault                             246       0                      none
+Bubble filter fault                             305       0                      none
 ==============================================  ========  =====================  ===================
 
 With busy and cycle out of the reset, busy stays X after the release,
@@ -202,19 +218,25 @@ edge-sensitive specify paths of the cell models, which hold timing only.
 The results of ``signoff sim signoff/lairs.toml logic`` (24 December
 2026, 8 s) are given in the following table. The planted fault is
 ``tests/faults/bubble_filter.patch``, applied to a copy of the project. It
-lets a lone zero through the filter and still removes lone ones.
+lets a lone zero through the filter and still removes lone ones. The
+second copy counts the fine word of every row without reversal.
 
 ============================  ========  =====================
 RTL                           failures  reset_unknown_outputs
 ============================  ========  =====================
 lairs_ctrl                    0         0
-Bubble filter fault           246       0
+Bubble filter fault           305       0
+Fine word never reversed      110       0
 ============================  ========  =====================
 
-The clean run made 1652 conversions and 50546 checks in the Verilator
+The clean run made 1745 conversions and 55661 checks in the Verilator
 bench and four conversions in the reset test. The fault is caught
 by the lone zeros and the transition patterns of the directed words in
-both steps, and by the noisy group in the fine step.
+both steps and in both rows, and by the noisy group in the fine step.
+Without the reversal a clean word of an odd row still counts right
+except at f = 1 and f = 14, so that copy fails at those code centres,
+on the directed fine words of row 9, and in the random, transition and
+noisy groups.
 
 6 Notes
 -------

@@ -13,10 +13,15 @@ threshold, which is its reference tap plus its residual offset, a shift
 that depends on the step, and Gaussian noise drawn for every decision.
 In the coarse step comparator k sits on tap 16k. The count r of the
 coarse word after bubble removal selects the row, and in the fine step
-comparator k sits on tap 16r + k. The code is 16r + f, where f is the
-count of the fine word. Bubble removal is the majority of each bit and
-its two neighbours, with a one below comparator 1 and a zero above
-comparator 15, as in lairs_ctrl.
+comparator k sits on tap 16r + k. Odd rows are drawn mirrored, so they
+present their taps in reverse order and comparator k sits on tap
+16r + 16 - k there. It keeps its own offset and its own shift after the
+coarse step. The code is 16r + f, where f is the count of the fine word
+taken in tap order, so the word of an odd row is reversed before it is
+counted, as lairs_ctrl does. ``convert`` returns the words in comparator
+order, as the controller receives them. Bubble removal is the majority of
+each bit and its two neighbours, with a one below the first tap and a
+zero above the last.
 
 1 Parameters
 ------------
@@ -163,16 +168,18 @@ signoff/lairs.toml sweep --corner tt``), with the blocks simulated again,
 and gave model_diff_lsb 15. That slip is kept as ``fault_model_fine_row``
 (tests/faults/model_fine_row.patch). A fault on the sweep row would rerun
 all eight sweeps, so the fault runs the model's own tests. With the
-tests of section 5, 23 of them fail, including
-test_ideal_codes_at_centres (``python3 -m pytest -q tests`` on a scratch
-copy with the patch, 24 December 2026).
+tests of section 5, 30 tests of the model fail, including
+test_ideal_codes_at_centres, and the five tests of the logic bench's
+vectors stop with an error because the code centres no longer convert to
+their own codes (``python3 -m pytest -q tests`` on a scratch copy with
+the patch, 24 December 2026).
 
 5 Tests
 -------
 
 tests/test_model.py and tests/test_measure.py check the model, the
 parameter extraction and the measurement against known answers. They
-run no simulator, and the whole tests folder takes about 9 s. The
+run no simulator, and the whole tests folder takes about 11 s. The
 extraction in sim/model/blocks.py is tested on stubbed deck runs, with
 blocks.run_deck replaced by a function that writes a ladder operating
 point or returns offset and noise bench figures of known values. The
@@ -189,8 +196,17 @@ test_noise_at_one_sigma_from_a_transition               one noise sigma above a 
                                                         (96) transition
 test_offset_moves_its_coarse_transition_only            an offset of either sign on comparator k (1, 8, 15) moves
                                                         coarse transition 16k by the offset, and no other
-test_comparator_of_the_row_takes_the_after_above_shift  in row r, transition 16r + r takes after_above and
-                                                        16r + r + 1 takes after_below, for r = 1 to 15
+test_comparator_of_the_row_takes_the_after_above_shift  in row r, the fine transition of comparator r takes
+                                                        after_above and that of comparator r + 1 after_below, for
+                                                        r = 1 to 15, at 16r + r and 16r + r + 1 in even rows and
+                                                        at 16r + 16 - r and 16r + 15 - r in odd rows
+test_offset_moves_its_fine_transition_in_every_row      an offset on comparator k (1, 4, 15) moves fine transition
+                                                        16r + k in even rows and 16r + 16 - k in odd rows by the
+                                                        offset, and no other fine transition of the row
+test_ideal_ramp_gives_each_code_once                    a ramp of 8 steps per LSB through the ideal model gives
+                                                        codes that never fall and hit each of the 256 codes
+test_fine_word_comes_in_comparator_order                at code 16r + 3 the fine word has comparators 1 to 3 above
+                                                        the input in row 4 and comparators 13 to 15 in row 5
 test_ladder_parameters_from_stubbed_runs                units equal the nominal drops, and drops moved by +0.4 %
                                                         and -0.4 % in turn give unit_sigma 0.4 % within 1 %
 test_comparator_parameters_from_stubbed_runs            injection, after_below and after_above from coarse = 0, 1
@@ -205,10 +221,11 @@ test_quantized_low_tone_sndr (test_measure.py)          a quantized tone of 127 
 
 Each change of the following table was applied to a scratch copy of the
 sources, and ``python3 -m pytest -q tests`` was run on it (24 December
-2026). Before the tests of this section existed, every change passed
-except the pair swap inside the sine fit. None of the changes was
-committed. The changes and the tests that failed are given in the
-following table.
+2026). Before the tests of this section existed, every change of the
+first nine rows passed except the pair swap inside the sine fit. The last
+three rows take the reversal of odd rows out of the model in part or in
+whole. None of the changes was committed. The changes and the tests that
+failed are given in the following table.
 
 =======================================================  ==============  ======================================================
 Change                                                   File            Failed tests
@@ -225,6 +242,14 @@ Sine capture with adjacent samples swapped in pairs      model.py        test_id
 Sine fit reading the codes with adjacent samples         measure.py      test_quantized_sine_sndr_and_half_amplitude,
 swapped in pairs                                                         test_quantized_low_tone_sndr,
                                                                          test_ideal_converter_sndr_at_each_tone, 2 of 2
+Odd rows read and counted as even rows                   lairs_model.py  test_offset_moves_its_fine_transition_in_every_row,
+                                                                         3 of 3, 9 other tests, 5 errors in test_logic.py
+Odd rows read on taps 16r + k, fine word reversed        lairs_model.py  test_ideal_codes_at_centres,
+                                                                         test_ideal_ramp_gives_each_code_once, 16 other
+                                                                         tests, 5 errors in test_logic.py
+Fine word of odd rows counted without reversal           lairs_model.py  test_ideal_codes_at_centres,
+                                                                         test_ideal_ramp_gives_each_code_once, 8 other
+                                                                         tests, 5 errors in test_logic.py
 =======================================================  ==============  ======================================================
 
 No change survived. With the capture swapped in pairs the ideal model

@@ -532,7 +532,8 @@ error there is at most 0.50 mV but is not shown to be under it.
 Transition 128 is a coarse decision (comparator 8 on tap 128) and
 transition 247 a fine decision after a saturated coarse step (comparator
 7 on tap 247). Why both come early, while 8 and 72 do not, was not found
-in this work.
+in this work. These runs predate the mirrored odd rows. Tap 247 now sits
+under comparator 9, and the brackets have not been simulated again.
 
 Mismatch on the whole converter
 -------------------------------

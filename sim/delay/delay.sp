@@ -25,14 +25,15 @@
 .func  tfine(k)   't0(k) + 2*per'
 
 * Conversion 0 decides 1 mV on coarse line 1 (tap 16). Conversion 1
-* saturates line 1 far below the input and then decides 1 mV on tap 241
+* saturates line 1 far below the input and then decides 1 mV on tap 255
 * in row 15. Conversion 2 saturates line 15 far above the input and then
 * decides 1 mV on tap 15 in row 0. Conversion 3 repeats conversion 1 in
-* row 11, where the ladder settles slowest (tap 177).
+* row 11, where the ladder settles slowest (tap 191). Rows 15 and 11 are
+* odd and drawn mirrored, so line 1 lands on their top taps.
 .param tap0 = 16
-.param tap1 = 241
+.param tap1 = 255
 .param tap2 = 15
-.param tap3 = 177
+.param tap3 = 191
 .param band = 'vref/256/10'
 
 * ----------------------------------------------------------------------
@@ -104,7 +105,7 @@ Xcore  vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d
 +      rowsel0_d vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd rowsel11_d vssd vssd vssd rowsel15_d
 +      dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 core
 
-* Distance of line 1 from tap 177
+* Distance of line 1 from tap 191
 Bsettle  settle  0  v = abs(v(xcore.ref1) - v(vrefn) - (v(vrefp) - v(vrefn))*{tap3}/256)
 
 * ----------------------------------------------------------------------
@@ -143,7 +144,7 @@ quit
 .meas tran coarse_mid      find v(dn1)  at={tfine(3) - 5n}
 .meas tran coarse_ok       param='(coarse_below < vddd/2)*(coarse_above > vddd/2)*(coarse_mid < vddd/2)'
 
-* Line 1 within 0.1 LSB of tap 177, from the row switch gate at half
+* Line 1 within 0.1 LSB of tap 191, from the row switch gate at half
 * swing. The run ends with that fine step, so the last entry counts.
 .meas tran t_row11     when v(xcore.rowsel11)='vdd/2' rise=1 td={tfine(3)}
 .meas tran t_settled   when v(settle)={band} fall=last

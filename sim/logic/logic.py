@@ -23,7 +23,7 @@ RANDOM       = 400
 NOISY        = 300
 STREAM       = 25
 FINE_PARTNER = 6
-ROW_PARTNER  = 9
+ROW_PARTNERS = (8, 9)
 ECHOED       = 40
 
 # Two conversions after each of the reset test's two releases
@@ -73,8 +73,15 @@ def comp_n(therm):
     return sum(1 << k for k, bit in enumerate(therm) if not bit)
 
 
+def mirrored(therm, row):
+    """A fine word of that row from tap order to comparator order or back.
+    Odd rows are drawn mirrored, so there comparator k reads tap 16 - k."""
+    return therm[::-1] if row % 2 else therm
+
+
 def directed_words():
-    """Lone bubbles, full words and bubbles next to a transition."""
+    """Lone bubbles, full words and bubbles next to a transition, in tap
+    order."""
     words = []
     for position in range(COMPARATORS):
         lone_zero = np.ones(COMPARATORS, bool)
@@ -115,7 +122,7 @@ def vectors():
 
     def add(label, stream, width, coarse, fine):
         row = int(thermometer_count(coarse))
-        code = 16 * row + int(thermometer_count(fine))
+        code = 16 * row + int(thermometer_count(mirrored(fine, row)))
         rows.append((label, stream, width, coarse, fine, row, code))
 
     def converted(label, inputs, streams, comparator=nominal, offset=None, noise=None):
@@ -148,13 +155,16 @@ def vectors():
     inputs = taps[rng.integers(1, 256, NOISY)] + rng.uniform(-0.5, 0.5, NOISY) * LSB
     converted("noisy", inputs, streams(NOISY), noisy, offsets(noisy, rng), rng)
 
-    # Directed words in the coarse and in the fine step
+    # Directed words in the coarse step, and in the fine step of an even
+    # and an odd row. The comparators of an odd row give the word reversed.
     for label, therm in directed_words():
-        add(f"coarse {label} ({text(therm)})", stream, 1, therm, thermometer(FINE_PARTNER))
+        row = int(thermometer_count(therm))
+        add(f"coarse {label} ({text(therm)})", stream, 1, therm, mirrored(thermometer(FINE_PARTNER), row))
         stream += 1
-    for label, therm in directed_words():
-        add(f"fine {label} ({text(therm)})", stream, 1, thermometer(ROW_PARTNER), therm)
-        stream += 1
+    for row in ROW_PARTNERS:
+        for label, therm in directed_words():
+            add(f"fine {label} in row {row} ({text(therm)})", stream, 1, thermometer(row), mirrored(therm, row))
+            stream += 1
     return rows
 
 
@@ -205,7 +215,8 @@ def verilator_bench(work, rows):
         print(line + (f"  [{labels[int(found.group(1))]}]" if found else ""))
     if len(lines) > ECHOED:
         print(f"... {len(lines) - ECHOED} more FAIL lines in {work / 'logic_tb.log'}")
-    print(f"verilator: {len(rows)} conversions, {checks} checks")
+    odd = sum(row % 2 for _, _, _, _, _, row, _ in rows)
+    print(f"verilator: {len(rows)} conversions, {odd} in odd rows, {checks} checks")
     return failed
 
 

@@ -11,7 +11,8 @@ module reset_tb;
     localparam int RUN    = 20;
 
     // Thermometer words of 9 and 4 ones, held through a whole run, so
-    // every conversion gives 17 times the count
+    // every conversion gives 17 times the count. Row 9 is odd, so its fine
+    // word is reversed, and nine ones at the top of the row still count 9.
     localparam logic [14:0] FIRST_WORD  = 15'h7e00;
     localparam logic [7:0]  FIRST_CODE  = 8'd153;
     localparam logic [14:0] SECOND_WORD = 15'h7ff0;

@@ -71,8 +71,8 @@ def ladder_taps(units, vrefp=VREF, vrefn=0.0):
 def thermometer_count(therm):
     """Ones left after each bit takes the majority of itself and its neighbours.
 
-    therm[..., k] is comparator k + 1, true where the input is above its
-    reference. Below the first comparator sits a one and above the last a
+    therm[..., k] is the decision on tap k + 1 of the step, true where the
+    input is above it. Below the first tap sits a one and above the last a
     zero, as in lairs_ctrl."""
     therm = np.asarray(therm, dtype=bool)
     if therm.shape[-1] != COMPARATORS:
@@ -99,7 +99,7 @@ def convert(vin, taps, comparator, offset=None, rng=None, words=False):
     """Codes of the inputs vin for one ladder and one set of offsets.
 
     rng adds each decision's noise. With words, the coarse and fine
-    thermometer words come back as well."""
+    thermometer words come back as well, comparator 1 first."""
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
     offset = np.zeros(COMPARATORS) if offset is None else np.asarray(offset, dtype=float)
     position = np.arange(1, COMPARATORS + 1)
@@ -114,11 +114,15 @@ def convert(vin, taps, comparator, offset=None, rng=None, words=False):
     coarse = vin[:, None] > coarse_threshold + noise()
     row = thermometer_count(coarse)
 
-    # Fine step inside the selected row
+    # Fine step inside the selected row. Odd rows are drawn mirrored, so
+    # there comparator k reads tap 16 - k and the word is counted in tap
+    # order, as lairs_ctrl does.
+    odd = row[:, None] % 2 == 1
+    tap = np.where(odd, UNITS - position[None, :], position[None, :])
     after = np.where(position[None, :] <= row[:, None], comparator.after_above, comparator.after_below)
-    fine_threshold = taps[UNITS * row[:, None] + position[None, :]] + offset + after
+    fine_threshold = taps[UNITS * row[:, None] + tap] + offset + after
     fine = vin[:, None] > fine_threshold + noise()
-    code = UNITS * row + thermometer_count(fine)
+    code = UNITS * row + thermometer_count(np.where(odd, fine[:, ::-1], fine))
 
     if words:
         return code, coarse, fine
