@@ -147,6 +147,8 @@ test: all
 signoff: all
 	signoff run signoff/lairs.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/ladder_row.toml
+	signoff run signoff/ladder.toml
 
 clean:
 	rm -rf $(BUILD)

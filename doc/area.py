@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 
 # Prints the area table of the datasheet. Run from the project's root
-# after `make all`, with the drawn comparator's area and the controller's
-# flow area as arguments:
-#   python3 doc/area.py COMPARATOR_UM2 CONTROLLER_UM2
+# after `make all`, with the drawn comparator's and ladder's areas and the
+# controller's flow area as arguments:
+#   python3 doc/area.py COMPARATOR_UM2 LADDER_UM2 CONTROLLER_UM2
 
 import os
 import re
@@ -17,7 +17,6 @@ LIBERTY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 # Instances in lairs_top
 COUNTS = {
-    "ladder_row":   16,
     "comparator":   15,
     "bias":         1,
     "phase_gen":    1,
@@ -75,10 +74,10 @@ def buffer_area():
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: area.py COMPARATOR_UM2 CONTROLLER_UM2", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: area.py COMPARATOR_UM2 LADDER_UM2 CONTROLLER_UM2", file=sys.stderr)
         return 1
-    comparator, controller = float(argv[1]), float(argv[2])
+    comparator, ladder, controller = (float(word) for word in argv[1:])
 
     # Passives are taken at their footprint. The drawn comparator sets the
     # ratio of the rest of a cell's area to its transistors' footprint,
@@ -94,6 +93,7 @@ def main(argv):
             transistors, passives = device_area(cell)
             rows.append((cell, count, transistors * factor + passives,
                          f"estimate, transistors x {factor:.2f} plus passives"))
+    rows.append(("ladder", 1, ladder, "extracted layout, 16 rows and 2 dummy rows"))
     rows.append(("sg13g2_buf_4", BUFFERS, buffer_area(), "Liberty area"))
     rows.append(("lairs_ctrl", 1, controller, "OpenROAD flow"))
 

@@ -21,8 +21,8 @@ operating range is -40 to 125 C.
 The source of every figure is given as model (the behavioural model with
 its parameters from block simulations at the same corner), schematic
 (transistors, the comparator included as drawn where so marked), or
-extracted (the comparator's netlist extracted from its layout, the other
-blocks on their schematics). Unless stated otherwise, the figures come
+extracted (the comparator and the ladder rows as extracted from their
+layouts, the other blocks on their schematics). Unless stated otherwise, the figures come
 from the clean-clone CI run named in section 9 and give the worst of the
 corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C)
 and ff_cold (3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V.
@@ -208,9 +208,10 @@ clock period (ctrl_match = 1).
 ------
 
 The area of each block is given in the following table, from
-``python3 doc/area.py`` with the drawn comparator's area and the
-controller's area from the flow. The drawn comparator's area is that of
-its layout. The controller's is the standard-cell area of the OpenROAD
+``python3 doc/area.py`` with the drawn comparator's and ladder's areas
+and the controller's area from the flow. The drawn blocks' areas are
+those of their layouts, and the ladder's includes its two dummy rows and
+edge straps. The controller's is the standard-cell area of the OpenROAD
 flow. The other blocks are estimates from their devices. Their
 transistor footprints are scaled by the ratio that the drawn comparator
 shows between its area less its capacitors and its transistor footprint,
@@ -237,6 +238,13 @@ wires, will take more.
 The drawn comparator is shown in the following figure.
 
 .. image:: comparator_layout.png
+
+One row of the ladder is shown in the following figure. The units stand
+in the left column between the end plates, and the switches in the right
+column. The ladder abuts 18 such rows side by side, every other one
+flipped top to bottom.
+
+.. image:: ladder_row_layout.png
 
 8 Controller implementation
 ---------------------------

@@ -323,8 +323,12 @@ circuit does, and are listed in the following table.
        unit, which no capacitance-only extraction sees.
      - Alternate rows mirrored, links under 0.1 % of a unit with their
        cuts counted, and a hand calculation in the layout notes.
-     - Not covered yet: the ladder row is still a schematic. The fix is
-       part of its drawing.
+     - Alternate rows are flipped and every link between rows is a short
+       plate, so no link runs back along a row. The hand calculation in
+       the ladder layout notes (Link resistance) gives 7.6 mOhm inside a
+       row and about 80 mOhm between rows, 0.0036 LSB of DNL. The link
+       between rows misses the 0.1 % budget, which that section shows out
+       of reach, and the miss is listed there.
    * - DR-29
      - medium
      - A controller deck driven open loop and compared on data and eoc

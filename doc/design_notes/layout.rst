@@ -9,8 +9,8 @@ The comparator is drawn by design/comparator/comparator.tcl, a Magic
 script of fixed placements and local straps for this cell alone. It
 places the kit's device and capacitor generators at fixed points and
 draws every strap between them. ``make layout`` runs it in about 2 s and
-writes build/layout/comparator.mag with one cell per generated device,
-and build/layout/comparator.gds for viewing. The device sizes sit in one
+writes build/layout/comparator/comparator.mag with one cell per generated device,
+and build/layout/comparator/comparator.gds for viewing. The device sizes sit in one
 table at the top of the script and follow the schematic. The figure
 doc/comparator_layout.png is drawn from that GDS by doc/plot_layout.py.
 

@@ -19,7 +19,7 @@ The rule ``make ctrl`` maps rtl/lairs_ctrl.sv with yosys onto the typical
 1.2 V Liberty, proves the mapped netlist equal to the RTL with
 ``equiv_induct``, and converts it with sim/power/ctrl_spice.py into
 build/ctrl/lairs_ctrl.spice, with every instance's pins in the order of
-the kit's own subcircuit line. The controller maps to 185 cells of 17
+the kit's own subcircuit line. The controller maps to 200 cells of 17
 kinds, 37 of them sg13g2_dfrbpq_1. A command bench receives only the
 cells that it lists, so the bench's cell list in signoff/lairs.toml names
 the 17 kinds, and power.py stops with their names before any simulation
@@ -209,6 +209,32 @@ VDDD, with KLU or the default solver, rshunt = 1e12, abstol = 1e-9, vntol
 = 1e-4 or 2 fF on every controller net. With itl4 = 100 it stopped at
 218 ns, and with steps of at most 1 ns it passed 400 ns but would need
 over 7000 points for the run.
+
+The controller of the mirrored ladder, which reverses the fine word of
+odd rows and maps to 200 cells, stopped again with the deck above, at
+4.87 us on the stacked node between two PMOS devices of a
+sg13g2_mux2_1. Copies of that run folder were run again with ``ngspice
+-b run.sp`` and one setting changed. The results are given in the
+following table.
+
+=====================================  ==========================================  =========
+Change to the deck                     Result                                      Wall time
+=====================================  ==========================================  =========
+none                                   stopped at 4.87 us, mux2 node               5.6 min
+reltol 5e-5                            stopped at 6.12 us, same node               11.5 min
+steps to 10 ns                         stopped at 4.37 us, same node               5.7 min
+rshunt 1e12                            stopped at 5.87 us, same node               8.6 min
+maxord 2                               stopped at 4.87 us, same node               5.7 min
+default solver in place of KLU         8.145 uW, ran through                       14.5 min
+cshunt 1e-15 (1 fF on every node)      stopped at 2.87 us, same node               2.7 min
+cshunt 1e-16 (0.1 fF on every node)    8.264 uW, ran through                       12.4 min
+=====================================  ==========================================  =========
+
+The runs shared the machine with other simulations, so the times are
+long by up to a third. The deck now adds 0.1 fF on every node with KLU,
+the faster of the two settings that ran through. The stop still moves
+with the settings rather than with the circuit, so it can come back with
+any change to the controller or to the converter's waveforms.
 
 6 Earlier benches
 -----------------

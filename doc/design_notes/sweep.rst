@@ -94,8 +94,11 @@ trap, steps to 50 ns     71 s       2799, 870         0.24 to 0.43 ns
 
 Trapezoidal integration is both faster and closer to the references than
 gear at the same reltol, and with it the 50 ns limit on the step pays off.
-The deck now uses ``.options klu method=trap`` with ``.tran 10n ... 0 50n
-uic``. Every saved vector that the code reader needs is still written.
+The deck used ``.options klu method=trap`` with ``.tran 10n ... 0 50n
+uic`` until trap stopped in the start-up at ff_cold (section The ff_cold
+sweeps stop). It now uses gear with the same step limit, whose edges fall
+within 1.33 ns of the references, against a capture slack of more than
+100 ns. Every saved vector that the code reader needs is still written.
 
 The whole sweep at tt, on the same copies of the netlists and run with
 ``/usr/bin/time ngspice -b run.sp``, took 22.7 CPU-minutes before (1363 s)
@@ -136,15 +139,35 @@ The ff_cold sweeps stop
 
 In the clean-clone CI run of commit d30186c, on the redrawn comparator,
 both sweeps at ff_cold stopped with "Timestep too small" in the supply
-ramp of their start-up, the 4 MHz one at 28.7 ns, while tt, ss_hot and
-ss_cold gave 0 wrong codes at both clocks. The earlier drawing ran
-through at ff_cold with the same deck. The cause is not found. Two
-copies of the stopped run folder were run again with ``ngspice -b
-run.sp``: with ``rshunt=1e15`` added it stopped at the same point, and
-with ``method=gear`` in place of trap it passed that point, but had not
-finished when these notes were written. The three rows that the sweep
-gives stand in signoff/pending with this reason until a setting is
-found that runs every corner.
+ramp of their start-up, at 28.7 ns, while tt, ss_hot and ss_cold gave 0
+wrong codes at both clocks. The earlier drawing ran through at ff_cold
+with the same deck. Copies of the run folders of that CI run were run
+again with ``ngspice -b run.sp`` up to 3 us, past the start-up, with one
+setting changed at a time. The results are given in the following table.
+
+=====================================  =====================================
+Change to the deck                     Start-up up to 3 us
+=====================================  =====================================
+none                                   stops at 28.7 ns at ff_cold
+``rshunt=1e15``                        stops at the same point
+supply ramp 100 ns in place of 200 ns  runs at all four corners, both clocks
+supply ramp 400 ns                     stops at ss_cold, 4 MHz
+supply ramp 50 ns                      runs at ff_cold
+trap with ``xmu=0.45``                 runs at ff_cold and in the ss_cold case
+trap with ``xmu=0.4``                  stops in the ss_cold case
+maximum step 10 ns                     runs at ff_cold
+gear in place of trap                  runs at ff_cold
+=====================================  =====================================
+
+So with trap the stop moves with the supply ramp and the integrator
+damping from corner to corner, and a setting that clears one corner can
+stop another. Gear damps the ringing that trap leaves on a switched node,
+so the deck now uses gear with the same 50 ns maximum step. With it
+``signoff sim signoff/lairs.toml sweep --corner ff_cold`` gave 0 wrong
+codes, 0 LSB of code error and of model difference, and 202.8 ns (4 MHz)
+and 123.3 ns (6 MHz) of capture slack, in about 27 minutes for each clock.
+Gear was measured 28 % slower than trap on this deck before, which the
+run time budget takes.
 
 Solver
 ------

@@ -96,8 +96,10 @@ Ceoc   eoc  0  10f
 
 * Gear at reltol 1e-4 with steps of up to 50 ns. Trap, a looser reltol
 * (3e-4 on one of two input sets) and a looser chgtol each stopped a run
-* with "timestep too small" at a clock edge or near the supply ramp.
-.options klu method=gear reltol=1e-4
+* with "timestep too small" at a clock edge or near the supply ramp. The
+* controller of the mirrored ladder stopped so at a stacked node of a
+* mux2 until 0.1 fF was put on every node (cshunt).
+.options klu method=gear reltol=1e-4 cshunt=1e-16
 .tran 10n {tend} 0 50n uic
 .save vctrl#branch
 +     v(sample_c) v(allow_c)
