@@ -9,8 +9,11 @@ The ladder is 16 ladder_row instances stacked from vrefn (row 0) to vrefp
 (row 15). Each row holds 16 rppd units (w=15u l=1u) with 15 fine-tap
 switches on rowsel and one coarse switch on allow. The coarse switch of
 row r drives ref(r+1). Row 15 has its allow gate on vssa and its coarse
-node on a net of its own. Each reference line carries 50 fF of estimated
-wire and each row junction 20 fF.
+node on a net of its own. The rows are drawn (ladder layout notes), so
+the benches that name the row's layout simulate its extraction, and a
+dummy row at each side of the ladder holds its switches off. The core
+adds 20 fF of estimated wire to each reference line for its run to the
+comparator, and the ladder bench puts the same on each line load.
 
 Odd rows are drawn mirrored, so that the link from one row into the next
 is short. The reference lines run straight across all rows, one above

@@ -95,8 +95,8 @@ trap, steps to 50 ns     71 s       2799, 870         0.24 to 0.43 ns
 Trapezoidal integration is both faster and closer to the references than
 gear at the same reltol, and with it the 50 ns limit on the step pays off.
 The deck used ``.options klu method=trap`` with ``.tran 10n ... 0 50n
-uic`` until trap stopped in the start-up at ff_cold (section The ff_cold
-sweeps stop). It now uses gear with the same step limit, whose edges fall
+uic`` until trap stopped in the start-up at ff_cold (section The start-up
+stops). It now uses gear with the same step limit, whose edges fall
 within 1.33 ns of the references, against a capture slack of more than
 100 ns. Every saved vector that the code reader needs is still written.
 
@@ -134,8 +134,8 @@ beside them, cannot finish in 30 minutes, and the sweep is bound by the
 evaluation of the device models, which no simulator setting that was
 tried made cheaper. The sweep keeps all its points, corners and clocks.
 
-The ff_cold sweeps stop
------------------------
+The start-up stops
+------------------
 
 In the clean-clone CI run of commit d30186c, on the redrawn comparator,
 both sweeps at ff_cold stopped with "Timestep too small" in the supply
@@ -166,8 +166,30 @@ so the deck now uses gear with the same 50 ns maximum step. With it
 ``signoff sim signoff/lairs.toml sweep --corner ff_cold`` gave 0 wrong
 codes, 0 LSB of code error and of model difference, and 202.8 ns (4 MHz)
 and 123.3 ns (6 MHz) of capture slack, in about 27 minutes for each clock.
-Gear was measured 28 % slower than trap on this deck before, which the
-run time budget takes.
+Gear was measured 28 % slower than trap on this deck before.
+
+The next clean-clone run (commit 3d3312d, with the ladder rows drawn and
+the odd rows mirrored) used gear at every corner. Both sweeps at ss_cold
+stopped at 42.3 ns with "timestep too small", while tt, ss_hot and
+ff_cold gave 0 wrong codes and 0 LSB of model difference at both clocks.
+Copies of its run folders were run again up to 3 us: at ss_cold gear
+stopped and trap ran through, and at ff_cold trap stopped at 28.7 ns
+again. The nodes that moved fastest in the step before each stop were
+the start-up node of the bias and the vcm divider, at VDDA of 0.5 to
+0.63 V, where the bias loop starts. Putting the controller's outputs on
+the ramping VDDD in place of the final VDDD changed which method
+stopped but not that one did. The whole circuit has no operating point
+at full supply that ngspice finds (gmin and source stepping failed with
+a 1e15 ohm shunt on every node), so the sweep keeps its start-up from
+zero supply.
+
+So sweep.py runs a sweep that stops once again with ``.options
+method=trap`` after the deck's own options, which then wins. A stop in
+the start-up costs seconds, so the second run costs a whole sweep only
+where the first one stops late. At each corner one of the two methods
+has run the start-up through, and the sweep's own runs at tt, ss_hot
+and ff_cold with gear ran to the end. The fallback is tested in
+tests/test_blocks.py.
 
 Solver
 ------

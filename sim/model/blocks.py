@@ -19,11 +19,17 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 LADDER_DECK = "sim/model/ladder_units.sp"
 OFFSET_DECK = "sim/offset/offset.sp"
 NOISE_DECK  = "sim/noise/noise.sp"
+SWEEP_DECK  = "sim/sweep/sweep.sp"
 
-# The offset deck runs with KLU. Should KLU lose the operating point in
-# a draw, the run is made again with the default solver, whose option
-# line comes last and so wins.
-RETRY_SPARSE = {OFFSET_DECK}
+# A failed run of these decks is made once again with the option line
+# given, which comes last and so wins. The offset deck runs with KLU,
+# which can lose the operating point in a draw. The sweep's start-up from
+# zero supply can stop with "timestep too small" under one integration
+# method and pass under the other (sweep notes, The start-up stops).
+RETRY = {
+    OFFSET_DECK: ".options sparse",
+    SWEEP_DECK:  ".options method=trap",
+}
 
 # Seeds of the offset draws. The spread of ten draws is known to about
 # a quarter of itself, which is ample for an offset of a tenth of an LSB.
@@ -103,12 +109,12 @@ def deck_body(path):
 
 def run_deck(name, path, params=None, seed=None, figures=()):
     """Runs one deck at the corner and returns the figures it printed."""
-    if path in RETRY_SPARSE:
+    if path in RETRY:
         try:
             return run_once(name, path, params, seed, figures, [])
         except BlockError as problem:
-            print(f"blocks: {problem}; run again with the default solver", file=sys.stderr)
-            return run_once(name, path, params, seed, figures, [".options sparse"])
+            print(f"blocks: {problem}; run again with '{RETRY[path]}'", file=sys.stderr)
+            return run_once(name, path, params, seed, figures, [RETRY[path]])
     return run_once(name, path, params, seed, figures, [])
 
 

@@ -13,7 +13,7 @@ import blocks
 import codes
 import lairs_model as model
 
-DECK = "sim/sweep/sweep.sp"
+DECK = blocks.SWEEP_DECK
 
 
 def model_codes(found):

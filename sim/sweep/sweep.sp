@@ -118,11 +118,11 @@ Ceoc   eoc  0  10f
 * Analysis
 * ----------------------------------------------------------------------
 
-* Gear integration with steps of up to 50 ns. Trapezoidal integration ran
-* about a fifth faster, but its start-up stopped with "timestep too small"
-* at ff_cold on the redrawn comparator, and again at ss_cold when the supply
-* ramp was made 400 ns long (sweep notes, The ff_cold sweeps stop). KLU is
-* 20 % faster than the default solver here.
+* Gear integration with steps of up to 50 ns. The start-up from zero
+* supply can stop with "timestep too small" where the bias starts, under
+* trap at one corner and under gear at another, so sweep.py runs a stopped
+* sweep once more with trap (sweep notes, The start-up stops). KLU is 20 %
+* faster than the default solver here.
 .options klu method=gear
 .tran 10n {edge(again + 4 + 64) + per/2} 0 50n uic
 .save v(src) v(vrefp) v(vrefn) v(clk) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

@@ -50,6 +50,9 @@ reference switch closes and the coarse thermometer selects row r. In cycles
 16r + f is registered with eoc. Because all 256 units are equal, the
 transitions lie at k LSB and every code centre sits half an LSB above its
 transition, which is the systematic half-LSB offset of the transfer curve.
+The ladder is drawn with every other row flipped, so an odd row presents
+its taps to the comparators in reverse order, and the controller reverses
+the fine word of an odd row before it counts it.
 
 ## 2 Ports
 
@@ -211,7 +214,7 @@ notes, from the earlier drawing of the comparator.
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem leaf cells, the SPICE upper levels (ladder, bank, core, lairs_top) and the comparator's Magic script |
+| design/ | xschem leaf cells, the SPICE upper levels (ladder, bank, core, lairs_top), and the Magic scripts of the comparator, the ladder row and the ladder |
 | rtl/ | The controller lairs_ctrl |
 | sim/ | One folder for each bench, with its deck and any script, and the model of the converter in sim/model/ |
 | flow/ | The OpenROAD flow script of the controller, its configuration and constraints |
