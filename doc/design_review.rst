@@ -89,12 +89,12 @@ planted fault.
      - Three of the four planted faults could not fail the rows that they
        name.
      - The faults are an S3 dummy removed from schematic and layout script,
-       a ladder unit pasted twice, an input finger strapped to the other
-       drain in the layout, and a bubble filter that passes a lone zero,
-       with directed words in the logic bench.
-     - The faults check of ``signoff run``, once the model, the logic bench
-       and the comparator layout exist. Until then each fault is listed in
-       ``signoff/pending``.
+       a ladder unit pasted twice in the schematic and drawn at twice the
+       length in the row's layout script, an input finger strapped to the
+       other drain in the layout, and a bubble filter that passes a lone
+       zero, with directed words in the logic bench.
+     - The faults check of ``signoff run`` on signoff/lairs.toml and
+       signoff/comparator.toml.
    * - DR-7
      - medium
      - The run time was estimated at 185 CPU-minutes but the stretch sweep,

@@ -55,9 +55,3 @@ def test_other_decks_are_not_run_again(monkeypatch):
         blocks.run_deck("noise", blocks.NOISE_DECK)
     assert calls == [[]]
 
-
-def test_sweep_deck_falls_back_to_trap(monkeypatch):
-    calls, run_once = recorder(True, False)
-    monkeypatch.setattr(blocks, "run_once", run_once)
-    assert blocks.run_deck("sweep", blocks.SWEEP_DECK) == {"offset_signed_mv": 0.1}
-    assert calls == [[], [".options method=trap"]]

@@ -183,13 +183,16 @@ at full supply that ngspice finds (gmin and source stepping failed with
 a 1e15 ohm shunt on every node), so the sweep keeps its start-up from
 zero supply.
 
-So sweep.py runs a sweep that stops once again with ``.options
-method=trap`` after the deck's own options, which then wins. A stop in
-the start-up costs seconds, so the second run costs a whole sweep only
-where the first one stops late. At each corner one of the two methods
-has run the start-up through, and the sweep's own runs at tt, ss_hot
-and ff_cold with gear ran to the end. The fallback is tested in
-tests/test_blocks.py.
+A second clean-clone run (commit b59447c) ran a sweep that stopped once
+more with ``.options method=trap``. Both ss_cold sweeps stopped under
+gear at 42.3 ns and then ran through under trap, with 0 wrong codes, 0
+LSB of model difference and 185.9 ns (4 MHz) and 106.4 ns (6 MHz) of
+capture slack. signoff voided those two runs all the same, because the
+command printed the first run's "timestep too small", and any ngspice
+error voids a run. So sweep.py now chooses the method by corner, from
+the results above: trap at ss_cold and the deck's gear elsewhere, which
+tests/test_sweep.py checks. A corner that is added later needs its own
+start-up tried under both methods.
 
 Solver
 ------

@@ -23,12 +23,9 @@ SWEEP_DECK  = "sim/sweep/sweep.sp"
 
 # A failed run of these decks is made once again with the option line
 # given, which comes last and so wins. The offset deck runs with KLU,
-# which can lose the operating point in a draw. The sweep's start-up from
-# zero supply can stop with "timestep too small" under one integration
-# method and pass under the other (sweep notes, The start-up stops).
+# which can lose the operating point in a draw.
 RETRY = {
     OFFSET_DECK: ".options sparse",
-    SWEEP_DECK:  ".options method=trap",
 }
 
 # Seeds of the offset draws. The spread of ten draws is known to about

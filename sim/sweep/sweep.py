@@ -15,6 +15,16 @@ import lairs_model as model
 
 DECK = blocks.SWEEP_DECK
 
+# The start-up from zero supply stops with "timestep too small" under gear
+# at ss_cold and under trap at ff_cold (sweep notes, The start-up stops),
+# so these corners run with trap in place of the deck's gear.
+TRAP_CORNERS = {"ss_cold"}
+
+
+def options(corner):
+    """Option lines that follow the deck's own at this corner."""
+    return [".options method=trap"] if corner in TRAP_CORNERS else []
+
 
 def model_codes(found):
     """Codes of the nominal model at the sweep's inputs, from blocks
@@ -43,7 +53,7 @@ def model_difference(transistors, predicted):
 def main():
     try:
         _, _, folder = blocks.environment()
-        blocks.run_deck("sweep", DECK)
+        blocks.run_once("sweep", DECK, None, None, (), options(os.environ.get("SIGNOFF_CORNER", "")))
         vectors = codes.read_raw(os.path.join(folder, "sweep", "sweep.raw"))
         rows, slack = codes.analyse(vectors)
         codes.report(rows, slack)

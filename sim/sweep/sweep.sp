@@ -120,9 +120,9 @@ Ceoc   eoc  0  10f
 
 * Gear integration with steps of up to 50 ns. The start-up from zero
 * supply can stop with "timestep too small" where the bias starts, under
-* trap at one corner and under gear at another, so sweep.py runs a stopped
-* sweep once more with trap (sweep notes, The start-up stops). KLU is 20 %
-* faster than the default solver here.
+* trap at ff_cold and under gear at ss_cold, so sweep.py adds trap at
+* ss_cold (sweep notes, The start-up stops). KLU is 20 % faster than the
+* default solver here.
 .options klu method=gear
 .tran 10n {edge(again + 4 + 64) + per/2} 0 50n uic
 .save v(src) v(vrefp) v(vrefn) v(clk) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

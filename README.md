@@ -72,30 +72,27 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-d30186c on 2026-12-24, which ran `signoff run` on
-`signoff/comparator.toml` and `signoff/lairs.toml`. The run took 40
-minutes of wall time on 8 cores. Every analog block is on transistors,
-and the comparator is the netlist extracted from its layout (marked
-extracted) in both configurations. Rows marked model come from the
-behavioural model, whose parameters the same run simulated at each
-corner. `signoff/comparator.toml` ended SIGNOFF PASS.
-`signoff/lairs.toml` ended SIGNOFF FAIL, because both sweeps at ff_cold
-stopped with "Timestep too small" in their start-up, which left three
-rows without a value there. Those rows now stand in `signoff/pending`,
-and this state has not been run through the whole CI again. A figure at
-four corners gives the worst of tt, ss_hot, ss_cold and ff_cold, and the
-margin is its distance from the limit. The rows and their limits are
-given in the following table.
+@COMMIT@ on 2026-12-24, which ran `signoff run` on
+`signoff/comparator.toml`, `signoff/ladder.toml`,
+`signoff/ladder_row.toml` and `signoff/lairs.toml`. The run took @WALL@
+minutes of wall time on 8 cores. Every analog block is on transistors.
+The comparator and the ladder rows are the netlists extracted from their
+layouts (marked extracted), and the other blocks are on their
+schematics. Rows marked model come from the behavioural model, whose
+parameters the same run simulated at each corner. The four
+configurations ended @VERDICTS@. A figure at four corners gives the worst
+of tt, ss_hot, ss_cold and ff_cold, and the margin is its distance from
+the limit. The rows and their limits are given in the following table.
 
 | Row | Figure | Limit | Corners | Result | Margin |
 |---|---|---|---|---|---|
 | codes_typical | sweep.wrong_codes | 0 | tt | 0 of 32, extracted | met exactly |
-| code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at tt, ss_hot and ss_cold, extracted; no value at ff_cold | pending |
-| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at tt, ss_hot and ss_cold, extracted; no value at ff_cold | printed only |
-| model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | 0 LSB at tt, ss_hot and ss_cold, model against extracted; no value at ff_cold | pending |
-| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 174.8 ns at ss_hot, extracted; no value at ff_cold (6 MHz: 94.2 ns at ss_hot) | pending |
-| inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.125 LSB at ss_hot, model | 0.375 LSB |
-| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.109 LSB at ff_cold, model | 0.391 LSB |
+| code_error | sweep.code_error_lsb | at most 1 LSB | four | @CODE@ LSB, extracted | @CODEM@ |
+| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | @FAST@ LSB, extracted | printed only |
+| model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | @MDIFF@ LSB, model against extracted | @MDIFFM@ |
+| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | @SLACK@, extracted | @SLACKM@ |
+| inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.120 LSB at ss_hot, model | 0.380 LSB |
+| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.094 LSB at ff_cold, model | 0.406 LSB |
 | sndr | model.sndr_db | at least 45 dB | four | 49.7 dB at ss_hot, model | 4.7 dB |
 | offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.143 mV at ff_cold, extracted (comparator configuration 0.191 mV) | 1.06 mV |
 | noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.201 mV at ff_cold, extracted, estimate from .noise | 0.30 mV (stretch 0.10 mV) |
@@ -105,61 +102,50 @@ given in the following table.
 | shifter_high_vdda | shifter.shifter_ok at VDDA 3.6 V, VDDD 1.08 V | 1 | ss, -40 and 125 C | 1 | met |
 | phase_gap_min, phase_gap_max | phases.gap_min_ns, gap_max_ns | 2 to 8 ns | four | 2.55 ns at ff_cold, 6.10 ns at ss_hot | 0.55 ns, 1.90 ns |
 | phase_overlap | phases.overlap_ok | 1 | four | 1 | met |
-| recovery | delay.recovery_ns | at most 120 ns | four | 96.2 ns at ss_hot (63.3 ns at best), extracted | 23.8 ns |
-| power | power.total_mw | at most 3.8 mW | tt | 2.22 mW (analog 1.96, reference 0.257, controller 0.0086, drivers 0.0006), extracted | 1.58 mW |
+| recovery | delay.recovery_ns | at most 120 ns | four | 84.6 ns at ss_hot (57.0 ns at best), extracted | 35.4 ns |
+| power | power.total_mw | at most 3.8 mW | tt | 2.23 mW (analog 1.96, reference 0.257, controller 0.0083, drivers 0.0006), extracted | 1.57 mW |
 | ctrl_match | power.ctrl_match | 1 | tt | 1, all 27 controller outputs agree in all 16 clock periods | met |
 | logic_bench | logic.failures | 0 | no corner | 0 failures | met exactly |
 | logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | met exactly |
 | flow_violations | flow.route_violations | 0 | slow and fast Liberty | 0 | met exactly |
-| setup_slack | flow.setup_slack_ns | at least 0 ns | slow and fast Liberty, 6 MHz, 5 % derate | 129.6 ns | 129.6 ns |
-| hold_slack | flow.hold_slack_ns | at least 0 ns | slow and fast Liberty, 5 % derate | 0.123 ns | 0.123 ns |
+| setup_slack | flow.setup_slack_ns | at least 0 ns | slow and fast Liberty, 6 MHz, 5 % derate | 129.2 ns | 129.2 ns |
+| hold_slack | flow.hold_slack_ns | at least 0 ns | slow and fast Liberty, 5 % derate | 0.113 ns | 0.113 ns |
+| ladder_settle (ladder_row) | ladder.ladder_settle_ns | at most 35 ns | four | 30.64 ns at ss_hot, every row extracted | 4.36 ns |
+| ladder_settle (ladder) | ladder.ladder_settle_ns | at most 35 ns | four | 30.46 ns at ss_hot, whole ladder extracted | 4.54 ns |
 
 The drawn comparator has an area of 2142 um2 (comparator.area_um2,
 against 2500 um2 at most) and 104.7 fF of wiring, with zero DRC errors
 and an LVS match. Its wiring and held-gate tables are in the layout
 notes: po carries 11.6 fF (budget 12 fF), x 6.0 fF (budget 5 fF, missed),
 and each clock couples to ginv and gnon within 4 aF of each other. The
-controller has 4242 um2 of standard cells after the flow
+ladder row takes 1344 um2 and the whole ladder, with a dummy row at each
+side, 26181 um2, each with zero DRC errors and an LVS match. Every tap
+line of the row carries at most 5.2 fF of wiring (budget 10 fF). A link
+between units inside a row is 7.6 mOhm and a link between rows about
+80 mOhm by hand calculation, against 22 mOhm (ladder layout notes). The
+controller has 4705 um2 of standard cells after the flow
 (flow.area_um2). The planted faults each failed the check that they name
 in that run, as given in the following table.
 
 | Fault | Check | Figure in the fault run |
 |---|---|---|
 | fault_startup | spec:startup | 125 us against 10 us |
-| fault_ladder_unit | spec:dnl | 0.952 LSB against 0.5 LSB |
-| fault_bubble_filter | spec:logic_bench | 246 failures |
+| fault_ladder_unit | spec:dnl | 0.81 LSB against 0.5 LSB |
+| fault_bubble_filter | spec:logic_bench | 305 failures |
 | fault_model_fine_row | the model's tests | test_ideal_codes_at_centres failed |
 | fault_s3_dummy | spec:offset | 1.71 mV against 1.2 mV, 30 of 80 samples outside |
 | fault_input_finger | lvs | 14 layout devices against 13 in the schematic |
+| fault_ladder_tap | lvs (ladder_row) | one layout net with two unit ends and two switch terminals matches no schematic net |
 
 The run times of that run are given in the following table. Each run is
 one single-threaded process, and its time is the time from its deck or
-header being written to its log being closed. The two ff_cold sweeps
-stopped early, so the sweep's total is short of a whole run.
+header being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| sweep at 4 MHz and 6 MHz, with its model blocks | 8 | 20.0 min | 116.5 min |
-| offset, both configurations | 160 | 0.4 min | 35.9 min |
-| delay | 4 | 5.0 min | 19.3 min |
-| power, converter deck then controller deck | 1 | 15.3 min | 15.3 min |
-| model | 4 | 3.6 min | 13.5 min |
-| flow | 1 | 1.5 min | 1.5 min |
-| phases, startup, shifter, stability, noise, probe, logic | 24 | 0.1 min | 1.1 min |
+@RUNTABLE@
 
-The main runs of `signoff/lairs.toml` took 1528 s and its faults 424 s,
-and `signoff/comparator.toml` took about 8 minutes with its faults
-(278 s), as the sign-off log gives them. The critical path is one sweep
-of about 21 minutes, which one sweep run alone also took (sweep notes,
-Run time), with the power run of 15 minutes beside it. The whole run is
-within the 75 minutes that CI is budgeted, but with both ff_cold sweeps
-stopped early. The 30 minutes at which the specification aims stay
-unmet, because eight sweeps of about 21 minutes on 8 cores are bound by
-the evaluation of the device models. The power run takes 15.3 minutes
-against its budget of 10, because the controller on transistors needs
-gear at reltol 1e-4 (power notes). The offset deck now runs KLU with a
-1e15 ohm shunt on every node, which found the operating point in every
-draw where KLU alone lost it in some (sweep notes, Solver).
+@RUNTEXT@
 
 ## 4 Use
 
@@ -194,21 +180,28 @@ The project's own tests run with the following command.
 
 ## 5 Open items
 
-Both sweeps at ff_cold stopped with "Timestep too small" in their
-start-up on the redrawn comparator, so code_error, model_agreement and
-capture_slack have no value at ff_cold. The three rows stand in
-`signoff/pending` with that reason, and CI prints that list. The layout
-notes list two misses of the layout budgets: x carries 6.0 fF against
-5 fF, most of it C2's own bottom plate, and the nominal signed offset of
-the extracted comparator differs from the schematic's by 0.051 mV at tt
-and 0.082 mV at ff_cold against 0.05 mV, which the load on po sets. The
-nominal systematic transition error is shown under 0.5 mV at tt and
-ss_cold only, on the earlier drawing (sweep notes, Systematic transition
-error).
+`signoff/pending` is empty. The layout notes list the misses of the
+layout budgets, which no row of the sign-off judges. In the comparator, x
+carries 6.0 fF against 5 fF, most of it C2's own bottom plate, and the
+nominal signed offset of the extracted comparator differs from the
+schematic's by 0.051 mV at tt and 0.082 mV at ff_cold against 0.05 mV,
+which the load on po sets. In the ladder, a link between rows is about
+80 mOhm against 22 mOhm, which the ladder layout notes show out of reach
+with 15 um heads contacted on Metal1. It adds 0.0036 LSB of DNL at each
+row boundary. The nominal systematic transition error is shown under
+0.5 mV at tt and ss_cold only, on the earlier drawing of the comparator
+(sweep notes, Systematic transition error).
+
+The sweep's start-up from zero supply stops with "timestep too small"
+under gear at ss_cold and under trap at ff_cold, so the sweep runs with
+trap at ss_cold and with gear elsewhere (sweep notes, The start-up
+stops). The power
+bench's controller deck needs 0.1 fF on every node to run through (power
+notes). Both stops moved with the settings rather than with the circuit.
 
 The longer runs outside CI are `make transitions`, `make sweep-mismatch`
 and `make crossings`. Their figures are in the sweep and crossing design
-notes, from the earlier drawing of the comparator.
+notes, from the earlier drawings of the comparator and of the ladder.
 
 ## 6 Layout of the repository
 
