@@ -88,8 +88,9 @@ Figure                                                      Limit       Value   
 ==========================================================  ==========  ============  ==================
 Least gap between successive switch edges (phases)          2 ns min    2.55 ns       schematic
 Largest gap between successive switch edges (phases)        8 ns max    6.10 ns       schematic
-Least slack from the last comparator edge to its capture    50 ns min   174.8 ns      extracted, not ff_cold
-1 mV decided after coarse saturation (delay)                120 ns max  96.2 ns       extracted
+Least slack from the last comparator edge to its capture    50 ns min   174.9 ns      extracted
+1 mV decided after coarse saturation (delay)                120 ns max  84.6 ns       extracted
+Reference line within 0.1 LSB after a row switch (ladder)   35 ns max   30.5 ns       extracted
 ==========================================================  ==========  ============  ==================
 
 4 Transfer function
@@ -129,11 +130,11 @@ Characteristic                                              Limit           Valu
 ==========================================================  ==============  ==============  ====================
 Resolution                                                                  8 bits
 Input range                                                                 0 to 1.2 V
-Code error at the 32 code centres, every corner, 4 MHz      1 LSB max       0 LSB           extracted, not ff_cold
-Code error at the 32 code centres, every corner, 6 MHz      1 LSB max       0 LSB           extracted, not ff_cold
-Model against transistor codes at the same points           1 LSB max       0 LSB           model, not ff_cold
-INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.125 LSB       model
-DNL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.109 LSB       model
+Code error at the 32 code centres, every corner, 4 MHz      1 LSB max       0 LSB           extracted
+Code error at the 32 code centres, every corner, 6 MHz      1 LSB max       0 LSB           extracted
+Model against transistor codes at the same points           1 LSB max       0 LSB           model
+INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.120 LSB       model
+DNL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.094 LSB       model
 SNDR, near-Nyquist sine, reached by 95 % of the draws       45 dB min       49.7 dB         model
 Comparator offset after auto-zero, 20 seeds, untrimmed      1.2 mV max      0.19 mV         extracted
 Comparator input-referred noise at 125 C                    0.5 mV max      0.20 mV         extracted, estimate
@@ -153,10 +154,10 @@ temperature.
 ==========  ===========  ===========  ========  ==============  =============
 Corner      inl_p95_lsb  dnl_p95_lsb  sndr_db   offset_sigma    noise_rms
 ==========  ===========  ===========  ========  ==============  =============
-tt          0.122        0.094        49.72     0.037 mV        0.165 mV
-ss_hot      0.125        0.094        49.71     0.030 mV        0.178 mV
-ss_cold     0.118        0.094        49.74     0.033 mV        0.138 mV
-ff_cold     0.124        0.109        49.73     0.045 mV        0.156 mV
+tt          0.118        0.094        49.73     0.037 mV        0.165 mV
+ss_hot      0.120        0.094        49.72     0.030 mV        0.178 mV
+ss_cold     0.109        0.094        49.75     0.033 mV        0.138 mV
+ff_cold     0.119        0.094        49.74     0.045 mV        0.156 mV
 ==========  ===========  ===========  ========  ==============  =============
 
 Histogram INL and DNL of the first mismatch draw at the corner of the
@@ -184,7 +185,7 @@ transistors only at the 32 code centres of the sweep.
 
 The power at tt and 1 MS/s is given in the following table. It comes
 from four conversions of the whole converter with the d_cosim controller
-(schematic, the comparator extracted), and from a second deck that runs
+(schematic, the comparator and ladder rows extracted), and from a second deck that runs
 the synthesised controller as sg13g2 transistors on the clock, start and
 comparator decisions of the first, with the switch buffers' inputs as
 its load.
@@ -192,11 +193,11 @@ its load.
 ==========================================  ==========
 Part                                        Power
 ==========================================  ==========
-Every VDDA block                            1.958 mW
+Every VDDA block                            1.960 mW
 Ladder, from the reference                  0.257 mW
-Controller (VDDD)                           0.0086 mW
+Controller (VDDD)                           0.0083 mW
 Switch buffers and level_down (VDDD)        0.0006 mW
-Total                                       2.224 mW
+Total                                       2.226 mW
 ==========================================  ==========
 
 The VDDA figure holds the comparators, bias, phase_gen and the level
@@ -221,14 +222,14 @@ and their resistors and capacitors are taken at their footprint.
 Block           Count  Each (um2)   Total (um2)   Source
 ==============  =====  ===========  ============  =============================================
 comparator      15     2142         32133         extracted layout
-ladder_row      16     1707         27316         estimate, transistors x 2.63 plus passives
+ladder          1      26181        26181         extracted layout, 16 rows and 2 dummy rows
 level_up        18     292          5248          estimate, transistors x 2.63 plus passives
 bias            1      5069         5069          estimate, transistors x 2.63 plus passives
-lairs_ctrl      1      4242         4242          OpenROAD flow, standard cells
+lairs_ctrl      1      4705         4705          OpenROAD flow, standard cells
 phase_gen       1      2346         2346          estimate, transistors x 2.63 plus passives
 level_down      15     56           836           estimate, transistors x 2.63 plus passives
 sg13g2_buf_4    18     15           261           Liberty area
-Total                               77451
+Total                               76779
 ==============  =====  ===========  ============  =============================================
 
 The factor comes from a comparator drawn as fixed placements and local
@@ -257,25 +258,26 @@ table.
 Figure                          Limit       Value
 ==============================  ==========  ==========
 Router violations               0           0
-Worst setup slack, slow, fast   0 ns min    129.6 ns
-Worst hold slack, slow, fast    0 ns min    0.123 ns
-Standard-cell area                          4242 um2
+Worst setup slack, slow, fast   0 ns min    129.2 ns
+Worst hold slack, slow, fast    0 ns min    0.113 ns
+Standard-cell area                          4705 um2
 ==============================  ==========  ==========
 
-The self-checking logic bench ran 1652 conversions and 50546 checks
-against the model with 0 failures, and the Icarus reset test
+The self-checking logic bench ran 1745 conversions (862 of them in odd
+rows) and 55661 checks against the model with 0 failures, and the Icarus reset test
 counted 0 unknown outputs after reset.
 
 9 Source of the figures
 -----------------------
 
 The figures come from one clean-clone run of ``.ci/run`` at commit
-d30186c on 2026-12-24, which ran ``signoff run`` on
-signoff/comparator.toml (SIGNOFF PASS) and signoff/lairs.toml (SIGNOFF
-FAIL, because both sweeps at ff_cold stopped with "Timestep too small";
-those three rows now stand on the pending list). The model's corner
-table comes from the model bench of that run. The plots were drawn from
-the earlier run at commit 7b15e00 and were not drawn again. The
-systematic error of section 4 comes from ``make transitions`` on the
-earlier drawing of the comparator, outside CI, and the start pulse
+73438e2 on 2026-12-25, which ran ``signoff run`` on
+signoff/comparator.toml, signoff/ladder.toml, signoff/ladder_row.toml and
+signoff/lairs.toml (each SIGNOFF PASS). The model's corner table comes from the
+model bench of that run. The plots were drawn from the earlier run at
+commit 7b15e00, before the ladder was drawn, and were not drawn again,
+because matplotlib is not installed here. The layout figures were drawn
+from the committed scripts. The systematic error of section 4 comes from
+``make transitions`` on the earlier drawings of the comparator and of the
+ladder, outside CI, and the start pulse
 behaviour of section 3 from the logic notes.

@@ -79,7 +79,12 @@ The settling figures of these notes were simulated before the odd rows
 were mirrored. Line 1 now enters tap 191 of row 11 and tap 255 of row 15,
 and the delay bench follows it there. The net charge of a row is the same
 in either orientation, but each line of an odd row moves by a different
-step, and the figures of rows 11 and 15 have not been simulated again.
+step. With the rows drawn and every other one flipped, the ladder bench
+read 30.64 ns at ss_hot with every row extracted and 30.46 ns on the
+extracted whole ladder, against 35 ns, and the delay bench's recovery,
+which holds the row switch and the line settling, read 84.6 ns at
+ss_hot, in the clean-clone run that the README names. The table above
+and the row 11 figures below come from before the rows were drawn.
 
 The time is set by charge, not by the switches. When the lines move from
 the coarse taps into row r, they move a net charge of (240 r - 1800) LSB

@@ -72,25 +72,25 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-@COMMIT@ on 2026-12-24, which ran `signoff run` on
+73438e2 on 2026-12-25, which ran `signoff run` on
 `signoff/comparator.toml`, `signoff/ladder.toml`,
-`signoff/ladder_row.toml` and `signoff/lairs.toml`. The run took @WALL@
+`signoff/ladder_row.toml` and `signoff/lairs.toml`. The run took 60
 minutes of wall time on 8 cores. Every analog block is on transistors.
 The comparator and the ladder rows are the netlists extracted from their
 layouts (marked extracted), and the other blocks are on their
 schematics. Rows marked model come from the behavioural model, whose
 parameters the same run simulated at each corner. The four
-configurations ended @VERDICTS@. A figure at four corners gives the worst
+configurations ended all four with SIGNOFF PASS. A figure at four corners gives the worst
 of tt, ss_hot, ss_cold and ff_cold, and the margin is its distance from
 the limit. The rows and their limits are given in the following table.
 
 | Row | Figure | Limit | Corners | Result | Margin |
 |---|---|---|---|---|---|
 | codes_typical | sweep.wrong_codes | 0 | tt | 0 of 32, extracted | met exactly |
-| code_error | sweep.code_error_lsb | at most 1 LSB | four | @CODE@ LSB, extracted | @CODEM@ |
-| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | @FAST@ LSB, extracted | printed only |
-| model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | @MDIFF@ LSB, model against extracted | @MDIFFM@ |
-| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | @SLACK@, extracted | @SLACKM@ |
+| code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
+| fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted | printed only |
+| model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | 0 LSB at every corner, model against extracted | 1 LSB |
+| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 174.9 ns at ss_hot, extracted (6 MHz: 93.6 ns at ss_hot) | 124.9 ns |
 | inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.120 LSB at ss_hot, model | 0.380 LSB |
 | dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.094 LSB at ff_cold, model | 0.406 LSB |
 | sndr | model.sndr_db | at least 45 dB | four | 49.7 dB at ss_hot, model | 4.7 dB |
@@ -143,9 +143,9 @@ header being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-@RUNTABLE@
+| sweep at 4 MHz and 6 MHz, gear (trap at ss_cold), with its model blocks | 8 | about 40 min | see sweep notes |
 
-@RUNTEXT@
+The whole run took 60 minutes against the 75 that CI is budgeted. The 30 minutes at which the specification aims stay unmet, because the sweeps are bound by the evaluation of the device models, and the power run takes longer than its 10-minute budget (power notes).
 
 ## 4 Use
 
