@@ -143,9 +143,14 @@ header being written to its log being closed.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| sweep at 4 MHz and 6 MHz, gear (trap at ss_cold), with its model blocks | 8 | about 40 min | see sweep notes |
+| sweep at 4 MHz and 6 MHz, gear (trap at ss_cold), with its model blocks | 8 | 38.3 min | 269.7 min |
+| delay | 4 | 5.5 min | 21.5 min |
+| offset, converter configuration | 80 | 0.3 min | 18.8 min |
+| power, converter deck then controller deck | 1 | 18.4 min | 18.4 min |
+| model | 4 | 4.2 min | 16.1 min |
+| flow | 1 | 1.9 min | 1.9 min |
 
-The whole run took 60 minutes against the 75 that CI is budgeted. The 30 minutes at which the specification aims stay unmet, because the sweeps are bound by the evaluation of the device models, and the power run takes longer than its 10-minute budget (power notes).
+The whole run took 60 minutes against the 75 that CI is budgeted. The 30 minutes at which the specification aims stay unmet, because the sweeps are bound by the evaluation of the device models, and the power run takes 18.4 minutes against its 10-minute budget (power notes).
 
 ## 4 Use
 
