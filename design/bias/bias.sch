@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -600 0 0 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -560 0 0 {name=p2 lab=vssa}
 C {devices/opin.sym} -400 -520 0 0 {name=p3 lab=vbn}
 C {devices/opin.sym} -400 -480 0 0 {name=p4 lab=vcm}
+C {devices/ipin.sym} -400 -440 0 0 {name=p5 lab=pd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1
 l=2u
 w=2u

@@ -1,3 +1,20 @@
+C {sg13g2_pr/sg13_hv_nmos.sym} 80 1320 0 0 {name=MPD
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 100 1290 100 1270 {lab=x}
+C {devices/lab_pin.sym} 100 1270 3 0 {name=l105 sig_type=std_logic lab=x}
+N 100 1350 100 1370 {lab=vssa}
+C {devices/lab_pin.sym} 100 1370 1 0 {name=l106 sig_type=std_logic lab=vssa}
+N 60 1320 40 1320 {lab=pd}
+C {devices/lab_pin.sym} 40 1320 0 0 {name=l107 sig_type=std_logic lab=pd}
+N 100 1320 120 1320 {lab=vssa}
+C {devices/lab_pin.sym} 120 1320 0 1 {name=l108 sig_type=std_logic lab=vssa}
+T {holds x low in power-down, minimum size: it only beats leakage, and its junction loads x} 130 1330 0 0 0.18 0.18 {}
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
@@ -43,6 +60,9 @@ N 1320 -60 1320 -40 {lab=cmp}
 C {devices/lab_pin.sym} 1320 -40 1 0 {name=l12 sig_type=std_logic lab=cmp}
 C {devices/opin.sym} 1440 -60 0 0 {name=p13 lab=out}
 N 1440 -60 1440 -40 {lab=out}
+C {devices/ipin.sym} 1560 -60 0 0 {name=p14 lab=pd}
+N 1560 -60 1560 -40 {lab=pd}
+C {devices/lab_pin.sym} 1560 -40 1 0 {name=l104 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1440 -40 1 0 {name=l13 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 120 0 0 {name=MS1
 l=0.45u
