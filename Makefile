@@ -27,7 +27,7 @@ endif
 
 all: netlists cosim ctrl layout
 
-netlists: $(LEAF_NET) $(NETLIST)/ladder.spice
+netlists: $(LEAF_NET) $(NETLIST)/ladder.spice $(BUILD)/rtl/wake_cycles.spice
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -45,6 +45,13 @@ $(NETLIST)/%.spice: design/$$*/$$*.sch
 # The drawn ladder is checked against its upper level with the row in it
 $(NETLIST)/ladder.spice: design/ladder/ladder.spice $(NETLIST)/ladder_row.spice
 	cat $^ > $@
+
+# The converter decks time their first start from the controller's wake
+# count.
+$(BUILD)/rtl/wake_cycles.spice: rtl/lairs_ctrl.sv
+	@mkdir -p $(dir $@)
+	sed -n 's/^ *parameter int unsigned WAKE_CYCLES *= *\([0-9][0-9]*\).*/.param wake_cycles = \1/p' $< > $@
+	@test -s $@ || { echo "no WAKE_CYCLES line in $<"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------
 # Controller library for d_cosim

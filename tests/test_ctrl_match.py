@@ -39,7 +39,8 @@ def states(n):
     row = CODES[conversion] >> 4 if busy else None
     code = CODES[min((n - 15) // 4, len(CODES) - 1)] if n >= 15 else 0
 
-    levels = {"sample_c": not busy or cycle == 0, "allow_c": not fine, "eoc": busy and cycle == 3}
+    levels = {"sample_c": not busy or cycle == 0, "allow_c": not fine, "eoc": busy and cycle == 3,
+              "pd_a_c": False, "rdy": True}
     for k in range(16):
         levels[f"rowsel{k}_c"] = fine and k == row
     for bit in range(8):
@@ -120,6 +121,17 @@ def test_late_by_one_period_fails():
     _, mismatches = compare(converter(), controller(shift=1))
     names = {output for output, _, _, _ in mismatches}
     assert {"sample_c", "allow_c", "eoc", "rowsel5_c", "rowsel10_c", "d1"} <= names
+
+
+def test_power_down_outputs_compared():
+    def sleep(table):
+        for row in table[18:20]:
+            row["pd_a_c"] = VDDD
+            row["rdy"] = 0.0
+
+    _, mismatches = compare(converter(), controller(sleep))
+    assert {output for output, _, _, _ in mismatches} == {"pd_a_c", "rdy"}
+    assert len(mismatches) == 4
 
 
 def test_wrong_data_bit_fails():

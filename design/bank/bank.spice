@@ -2,7 +2,7 @@
 * bank.spice    Bank of 15 comparators with level_down outputs
 * ----------------------------------------------------------------------
 
-.subckt bank vdda vssa vddd vssd vin vcm vbn az1 az1_n az2 az2_n smp cmp
+.subckt bank vdda vssa vddd vssd vin vcm vbn az1 az1_n az2 az2_n smp cmp pd
 + ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15
 
@@ -17,21 +17,21 @@ Cvin_wire    vin   vssa  40f
 * Comparators
 * ----------------------------------------------------------------------
 
-Xcmp1   vdda vssa vin ref1   vcm vbn az1 az1_n az2 az2_n smp cmp out1   comparator
-Xcmp2   vdda vssa vin ref2   vcm vbn az1 az1_n az2 az2_n smp cmp out2   comparator
-Xcmp3   vdda vssa vin ref3   vcm vbn az1 az1_n az2 az2_n smp cmp out3   comparator
-Xcmp4   vdda vssa vin ref4   vcm vbn az1 az1_n az2 az2_n smp cmp out4   comparator
-Xcmp5   vdda vssa vin ref5   vcm vbn az1 az1_n az2 az2_n smp cmp out5   comparator
-Xcmp6   vdda vssa vin ref6   vcm vbn az1 az1_n az2 az2_n smp cmp out6   comparator
-Xcmp7   vdda vssa vin ref7   vcm vbn az1 az1_n az2 az2_n smp cmp out7   comparator
-Xcmp8   vdda vssa vin ref8   vcm vbn az1 az1_n az2 az2_n smp cmp out8   comparator
-Xcmp9   vdda vssa vin ref9   vcm vbn az1 az1_n az2 az2_n smp cmp out9   comparator
-Xcmp10  vdda vssa vin ref10  vcm vbn az1 az1_n az2 az2_n smp cmp out10  comparator
-Xcmp11  vdda vssa vin ref11  vcm vbn az1 az1_n az2 az2_n smp cmp out11  comparator
-Xcmp12  vdda vssa vin ref12  vcm vbn az1 az1_n az2 az2_n smp cmp out12  comparator
-Xcmp13  vdda vssa vin ref13  vcm vbn az1 az1_n az2 az2_n smp cmp out13  comparator
-Xcmp14  vdda vssa vin ref14  vcm vbn az1 az1_n az2 az2_n smp cmp out14  comparator
-Xcmp15  vdda vssa vin ref15  vcm vbn az1 az1_n az2 az2_n smp cmp out15  comparator
+Xcmp1   vdda vssa vin ref1   vcm vbn az1 az1_n az2 az2_n smp cmp out1   pd  comparator
+Xcmp2   vdda vssa vin ref2   vcm vbn az1 az1_n az2 az2_n smp cmp out2   pd  comparator
+Xcmp3   vdda vssa vin ref3   vcm vbn az1 az1_n az2 az2_n smp cmp out3   pd  comparator
+Xcmp4   vdda vssa vin ref4   vcm vbn az1 az1_n az2 az2_n smp cmp out4   pd  comparator
+Xcmp5   vdda vssa vin ref5   vcm vbn az1 az1_n az2 az2_n smp cmp out5   pd  comparator
+Xcmp6   vdda vssa vin ref6   vcm vbn az1 az1_n az2 az2_n smp cmp out6   pd  comparator
+Xcmp7   vdda vssa vin ref7   vcm vbn az1 az1_n az2 az2_n smp cmp out7   pd  comparator
+Xcmp8   vdda vssa vin ref8   vcm vbn az1 az1_n az2 az2_n smp cmp out8   pd  comparator
+Xcmp9   vdda vssa vin ref9   vcm vbn az1 az1_n az2 az2_n smp cmp out9   pd  comparator
+Xcmp10  vdda vssa vin ref10  vcm vbn az1 az1_n az2 az2_n smp cmp out10  pd  comparator
+Xcmp11  vdda vssa vin ref11  vcm vbn az1 az1_n az2 az2_n smp cmp out11  pd  comparator
+Xcmp12  vdda vssa vin ref12  vcm vbn az1 az1_n az2 az2_n smp cmp out12  pd  comparator
+Xcmp13  vdda vssa vin ref13  vcm vbn az1 az1_n az2 az2_n smp cmp out13  pd  comparator
+Xcmp14  vdda vssa vin ref14  vcm vbn az1 az1_n az2 az2_n smp cmp out14  pd  comparator
+Xcmp15  vdda vssa vin ref15  vcm vbn az1 az1_n az2 az2_n smp cmp out15  pd  comparator
 
 * ----------------------------------------------------------------------
 * Level_down and the route to the controller

@@ -2,7 +2,7 @@
 * core.spice    Analog core: ladder, bank, bias, phases, shifters
 * ----------------------------------------------------------------------
 
-.subckt core vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d
+.subckt core vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d pd_d
 + rowsel0_d rowsel1_d rowsel2_d rowsel3_d rowsel4_d rowsel5_d rowsel6_d rowsel7_d rowsel8_d rowsel9_d rowsel10_d rowsel11_d rowsel12_d rowsel13_d rowsel14_d rowsel15_d
 + dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15
 
@@ -12,6 +12,7 @@
 
 Xup_sample   vdda vddd vssa sample_d   sample   level_up
 Xup_allow    vdda vddd vssa allow_d    allow    level_up
+Xup_pd       vdda vddd vssa pd_d       pd       level_up
 Xup_row0    vdda vddd vssa rowsel0_d   rowsel0   level_up
 Xup_row1    vdda vddd vssa rowsel1_d   rowsel1   level_up
 Xup_row2    vdda vddd vssa rowsel2_d   rowsel2   level_up
@@ -33,16 +34,17 @@ Xup_row15   vdda vddd vssa rowsel15_d  rowsel15  level_up
 * Bias and phases
 * ----------------------------------------------------------------------
 
-Xbias        vdda vssa vbn vcm bias
+Xbias        vdda vssa vbn vcm pd bias
 Xphase       vdda vssa sample az1 az1_n az2 az2_n smp cmp phase_gen
 
-* Each phase line runs the length of the bank.
+* Each phase line and the power-down line run the length of the bank.
 Cwire_az1    az1    vssa  100f
 Cwire_az1_n  az1_n  vssa  100f
 Cwire_az2    az2    vssa  100f
 Cwire_az2_n  az2_n  vssa  100f
 Cwire_smp    smp    vssa  100f
 Cwire_cmp    cmp    vssa  100f
+Cwire_pd     pd     vssa  100f
 
 * The tail bias and vcm lines also run the length of the bank.
 Cwire_vbn    vbn    vssa  100f
@@ -75,7 +77,7 @@ Cwire_ref15  ref15   vssa  20f
 Cwire_vrefp   vrefp  vssa  20f
 Cwire_vrefn   vrefn  vssa  20f
 
-Xbank        vdda vssa vddd vssd vin vcm vbn az1 az1_n az2 az2_n smp cmp
+Xbank        vdda vssa vddd vssd vin vcm vbn az1 az1_n az2 az2_n smp cmp pd
 +            ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15
 +            dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 bank
 

@@ -5,6 +5,7 @@
 .include $ROOT/design/ladder/ladder.spice
 .include $ROOT/design/bank/bank.spice
 .include $ROOT/design/core/core.spice
+.include $ROOT/build/rtl/wake_cycles.spice
 
 * ----------------------------------------------------------------------
 * Parameters
@@ -14,10 +15,13 @@
 .param tconv  = '4*per'
 .param tedge  = 100p
 .param tramp  = 200n
-.param tidle  = 3u
+.param twake  = 700n
+.param tidle  = 'twake + (wake_cycles + 1)*per'
 .param vref   = 1.2
 .param od     = 1m
 
+* The controller leaves reset in power-down and wakes at twake, as after
+* a reset release, and the first conversion starts one period after rdy.
 * Conversion k starts at t0(k) with cycle 0. Sample falls one period
 * later, and the reference lines move into the selected row after two.
 .func  t0(k)    'tidle + k*tconv'
@@ -65,14 +69,15 @@ Bin    src    0  v = v(vrefn) + (v(vrefp) - v(vrefn))*v(tap)/256 + {od}*v(sign)
 Rin    src    vin  1k
 
 * Controller outputs as lairs_ctrl gives them through its d_cosim bridge:
-* sample high in cycle 0 and while idle, allow low and one row selected
-* in cycles 2 and 3.
-Vsample  sample_c  0  pwl(0 0 {tramp} {vddd}
+* pd_a high until the wake, sample high in cycle 0 and while idle, allow
+* low and one row selected in cycles 2 and 3.
+Vpd_a    pd_a_c    0  pwl(0 0 {tramp} {vddd} {twake} {vddd} {twake + tedge} 0)
+Vsample  sample_c  0  pwl(0 0 {twake} 0 {twake + tedge} {vddd}
 +   {tcoarse(0)} {vddd} {tcoarse(0) + tedge} 0  {t0(1)} 0 {t0(1) + tedge} {vddd}
 +   {tcoarse(1)} {vddd} {tcoarse(1) + tedge} 0  {t0(2)} 0 {t0(2) + tedge} {vddd}
 +   {tcoarse(2)} {vddd} {tcoarse(2) + tedge} 0  {t0(3)} 0 {t0(3) + tedge} {vddd}
 +   {tcoarse(3)} {vddd} {tcoarse(3) + tedge} 0  {t0(4)} 0 {t0(4) + tedge} {vddd})
-Vallow   allow_c   0  pwl(0 0 {tramp} {vddd}
+Vallow   allow_c   0  pwl(0 0 {twake} 0 {twake + tedge} {vddd}
 +   {tfine(0)} {vddd} {tfine(0) + tedge} 0  {t0(1)} 0 {t0(1) + tedge} {vddd}
 +   {tfine(1)} {vddd} {tfine(1) + tedge} 0  {t0(2)} 0 {t0(2) + tedge} {vddd}
 +   {tfine(2)} {vddd} {tfine(2) + tedge} 0  {t0(3)} 0 {t0(3) + tedge} {vddd}
@@ -91,17 +96,19 @@ Vrow11   row11_c   0  pwl(0 0
 
 Xbuf_sample  sample_d   sample_c  vddd vssd sg13g2_buf_4
 Xbuf_allow   allow_d    allow_c   vddd vssd sg13g2_buf_4
+Xbuf_pd      pd_a_d     pd_a_c    vddd vssd sg13g2_buf_4
 Xbuf_row0    rowsel0_d  row0_c    vddd vssd sg13g2_buf_4
 Xbuf_row11   rowsel11_d row11_c   vddd vssd sg13g2_buf_4
 Xbuf_row15   rowsel15_d row15_c   vddd vssd sg13g2_buf_4
 Cwire_sample    sample_d    vssd  30f
 Cwire_allow     allow_d     vssd  30f
+Cwire_pd_a      pd_a_d      vssd  30f
 Cwire_rowsel0   rowsel0_d   vssd  30f
 Cwire_rowsel11  rowsel11_d  vssd  30f
 Cwire_rowsel15  rowsel15_d  vssd  30f
 
 * The other rows stay deselected.
-Xcore  vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d
+Xcore  vdda vssa vddd vssd vin vrefp vrefn sample_d allow_d pd_a_d
 +      rowsel0_d vssd vssd vssd vssd vssd vssd vssd vssd vssd vssd rowsel11_d vssd vssd vssd rowsel15_d
 +      dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 core
 

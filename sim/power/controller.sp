@@ -21,21 +21,21 @@ Vctrl  vddd_ctrl  0  pwl(0 0 {tramp} {vddd})
 Vload  vddd_load  0  pwl(0 0 {tramp} {vddd})
 Vssd   vssd       0  0
 
-* Clock, reset, start and the 15 level_down outputs of the converter
-* deck, written by power.py as sources Vclk, Vrst, Vstart and Vdn1 to
-* Vdn15 on nodes clk, rst_n, start and dn1 to dn15.
+* Clock, reset, start, pd and the 15 level_down outputs of the converter
+* deck, written by power.py as sources Vclk, Vrst, Vstart, Vpd and Vdn1
+* to Vdn15 on nodes clk, rst_n, start, pd and dn1 to dn15.
 .include stimulus.sp
 
 * ----------------------------------------------------------------------
 * Controller
 * ----------------------------------------------------------------------
 
-Xctrl  clk rst_n start
+Xctrl  clk rst_n start pd
 +      dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15
 +      sample_c allow_c
 +      rowsel0_c rowsel1_c rowsel2_c rowsel3_c rowsel4_c rowsel5_c rowsel6_c rowsel7_c
 +      rowsel8_c rowsel9_c rowsel10_c rowsel11_c rowsel12_c rowsel13_c rowsel14_c rowsel15_c
-+      d0 d1 d2 d3 d4 d5 d6 d7 eoc
++      d0 d1 d2 d3 d4 d5 d6 d7 eoc rdy pd_a_c
 +      vddd_ctrl vssd lairs_ctrl
 
 * ----------------------------------------------------------------------
@@ -44,6 +44,7 @@ Xctrl  clk rst_n start
 
 Xbuf_sample  sample_d    sample_c    vddd_load vssd sg13g2_buf_4
 Xbuf_allow   allow_d     allow_c     vddd_load vssd sg13g2_buf_4
+Xbuf_pd      pd_a_d      pd_a_c      vddd_load vssd sg13g2_buf_4
 Xbuf_row0    rowsel0_d   rowsel0_c   vddd_load vssd sg13g2_buf_4
 Xbuf_row1    rowsel1_d   rowsel1_c   vddd_load vssd sg13g2_buf_4
 Xbuf_row2    rowsel2_d   rowsel2_c   vddd_load vssd sg13g2_buf_4
@@ -63,6 +64,7 @@ Xbuf_row15   rowsel15_d  rowsel15_c  vddd_load vssd sg13g2_buf_4
 
 Cwire_sample    sample_d    vssd  30f
 Cwire_allow     allow_d     vssd  30f
+Cwire_pd_a      pd_a_d      vssd  30f
 Cwire_rowsel0   rowsel0_d   vssd  30f
 Cwire_rowsel1   rowsel1_d   vssd  30f
 Cwire_rowsel2   rowsel2_d   vssd  30f
@@ -89,6 +91,7 @@ Cd5    d5   0  10f
 Cd6    d6   0  10f
 Cd7    d7   0  10f
 Ceoc   eoc  0  10f
+Crdy   rdy  0  10f
 
 * ----------------------------------------------------------------------
 * Analysis
@@ -107,7 +110,7 @@ Ceoc   eoc  0  10f
 +     v(rowsel4_c)  v(rowsel5_c)  v(rowsel6_c)  v(rowsel7_c)
 +     v(rowsel8_c)  v(rowsel9_c)  v(rowsel10_c) v(rowsel11_c)
 +     v(rowsel12_c) v(rowsel13_c) v(rowsel14_c) v(rowsel15_c)
-+     v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc)
++     v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(rdy) v(pd_a_c)
 
 * ----------------------------------------------------------------------
 * Measures
@@ -124,7 +127,7 @@ write controller.raw v(sample_c) v(allow_c)
 + v(rowsel4_c) v(rowsel5_c) v(rowsel6_c) v(rowsel7_c)
 + v(rowsel8_c) v(rowsel9_c) v(rowsel10_c) v(rowsel11_c)
 + v(rowsel12_c) v(rowsel13_c) v(rowsel14_c) v(rowsel15_c)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) vctrl#branch
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(eoc) v(rdy) v(pd_a_c) vctrl#branch
 quit
 .endc
 

@@ -7,6 +7,8 @@
 .include $ROOT/design/core/core.spice
 .include $ROOT/design/lairs_top/lairs_top.spice
 
+.include $ROOT/build/rtl/wake_cycles.spice
+
 .model lairs_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/lairs_cosim.so"
 
 * ----------------------------------------------------------------------
@@ -20,13 +22,15 @@
 .param vref  = 1.2
 .param lsb   = 'vref/256'
 
-* Clock edge n rises at (n + 0.5) periods. Start is seen on edge 9, so
-* conversion k samples on edge 12 + 4k and its data is taken on edge
-* 15 + 4k. The window runs from the middle of conversion 0's coarse step
-* to the middle of conversion 4's, so every edge of a conversion (sample,
-* coarse and fine capture, row select, eoc rise and fall) falls in it
-* exactly four times. Conversions 0 to 3 end inside the run.
-.param first = 8
+* Clock edge n rises at (n + 0.5) periods. Reset is released after edge
+* 2 and rdy rises about WAKE_CYCLES periods later. Start rises after edge
+* first, so conversion k samples on edge first + 4 + 4k and its data is
+* taken on edge first + 7 + 4k. The window runs from the middle of
+* conversion 0's coarse step to the middle of conversion 4's, so every
+* edge of a conversion (sample, coarse and fine capture, row select, eoc
+* rise and fall) falls in it exactly four times. Conversions 0 to 3 end
+* inside the run.
+.param first = 'wake_cycles + 8'
 .func  edge(n)   '(n + 0.5)*per'
 .func  smpl(k)   'edge(first + 4 + 4*k)'
 .func  centre(c) '(c + 0.5)*lsb'
@@ -54,6 +58,7 @@ Rrefn  refn   vrefn  1
 Vclk   clk    0  pulse(0 {vddd} {per/2 - tedge/2 + 7p} {tedge} {tedge} {per/2 - tedge} {per})
 Vrst   rst_n  0  pwl(0 0  {edge(2) + per/4} 0  {edge(2) + per/4 + tedge} {vddd})
 Vstart start  0  pwl(0 0  {edge(first) + per/4} 0  {edge(first) + per/4 + tedge} {vddd})
+Vpd    pd     0  0
 
 * First four code centres of the sweep
 Vsrc   src    0  pwl(0 {centre(0)}
@@ -66,7 +71,7 @@ Rsrc   src    vin  1k
 * Converter
 * ----------------------------------------------------------------------
 
-Xadc   vin vrefp vrefn clk rst_n start d0 d1 d2 d3 d4 d5 d6 d7 eoc
+Xadc   vin vrefp vrefn clk rst_n start pd d0 d1 d2 d3 d4 d5 d6 d7 eoc rdy
 +      vdda vssa vddd vssd lairs_top
 
 Cd0    d0   0  10f
@@ -78,6 +83,7 @@ Cd5    d5   0  10f
 Cd6    d6   0  10f
 Cd7    d7   0  10f
 Ceoc   eoc  0  10f
+Crdy   rdy  0  10f
 
 * ----------------------------------------------------------------------
 * Analysis
@@ -89,8 +95,8 @@ Ceoc   eoc  0  10f
 .options klu method=trap
 .tran 10n {tend} 0 50n uic
 .save vdda#branch vddd#branch vrefp#branch
-+     v(clk) v(rst_n) v(start) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-+     v(xadc.sample_c) v(xadc.allow_c)
++     v(clk) v(rst_n) v(start) v(pd) v(rdy) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++     v(xadc.sample_c) v(xadc.allow_c) v(xadc.pd_a_c)
 +     v(xadc.rowsel0_c)  v(xadc.rowsel1_c)  v(xadc.rowsel2_c)  v(xadc.rowsel3_c)
 +     v(xadc.rowsel4_c)  v(xadc.rowsel5_c)  v(xadc.rowsel6_c)  v(xadc.rowsel7_c)
 +     v(xadc.rowsel8_c)  v(xadc.rowsel9_c)  v(xadc.rowsel10_c) v(xadc.rowsel11_c)
@@ -119,8 +125,8 @@ Ceoc   eoc  0  10f
 set xtrtol=7
 run
 set filetype=binary
-write converter.raw v(clk) v(rst_n) v(start) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-+ v(xadc.sample_c) v(xadc.allow_c)
+write converter.raw v(clk) v(rst_n) v(start) v(pd) v(rdy) v(eoc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
++ v(xadc.sample_c) v(xadc.allow_c) v(xadc.pd_a_c)
 + v(xadc.rowsel0_c) v(xadc.rowsel1_c) v(xadc.rowsel2_c) v(xadc.rowsel3_c)
 + v(xadc.rowsel4_c) v(xadc.rowsel5_c) v(xadc.rowsel6_c) v(xadc.rowsel7_c)
 + v(xadc.rowsel8_c) v(xadc.rowsel9_c) v(xadc.rowsel10_c) v(xadc.rowsel11_c)

@@ -23,13 +23,13 @@ CONVERSIONS = 4
 COMPARATORS = 15
 
 # Inputs of the controller deck by converter node and source name
-INPUTS = [("clk", "clk"), ("rst_n", "rst"), ("start", "start")] + \
+INPUTS = [("clk", "clk"), ("rst_n", "rst"), ("start", "start"), ("pd", "pd")] + \
          [(f"xadc.dn{k}", f"dn{k}") for k in range(1, COMPARATORS + 1)]
 
 # Controller outputs by controller deck node and converter deck node
-DRIVES  = ["sample_c", "allow_c"] + [f"rowsel{k}_c" for k in range(16)]
+DRIVES  = ["sample_c", "allow_c", "pd_a_c"] + [f"rowsel{k}_c" for k in range(16)]
 OUTPUTS = [(name, f"xadc.{name}") for name in DRIVES] + \
-          [(name, name) for name in [f"d{bit}" for bit in range(8)] + ["eoc"]]
+          [(name, name) for name in [f"d{bit}" for bit in range(8)] + ["eoc", "rdy"]]
 
 # Every output must be this far from half of VDDD at the middle of a period.
 MARGIN = 1 / 6

@@ -7,6 +7,8 @@
 .include $ROOT/design/core/core.spice
 .include $ROOT/design/lairs_top/lairs_top.spice
 
+.include $ROOT/build/rtl/wake_cycles.spice
+
 .model lairs_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/lairs_cosim.so"
 
 * ----------------------------------------------------------------------
@@ -20,13 +22,14 @@
 .param lsb   = 'vref/256'
 .param tramp = 200n
 
-* Clock edge n rises at (n + 0.5) periods. The first start is seen on
-* edge 9, so conversion 0 samples on edge 12 and conversion k on edge
-* 12 + 4k. Start falls after edge 71, so conversion 15 is the last of the
-* first run, and rises again after edge 80 for conversions 16 to 31
-* (sampling on edge 84 + 4(k - 16)).
-.param first = 8
-.param again = 80
+* Clock edge n rises at (n + 0.5) periods. Reset is released after edge
+* 2, and rdy rises about WAKE_CYCLES periods later. Start rises after
+* edge first, so conversion 0 samples on edge first + 4 and conversion k
+* on edge first + 4 + 4k. Start falls after edge first + 63, so
+* conversion 15 is the last of the first run, and rises again after edge
+* again for conversions 16 to 31 (sampling on edge again + 4 + 4(k - 16)).
+.param first = 'wake_cycles + 8'
+.param again = 'first + 72'
 .func  edge(n)   '(n + 0.5)*per'
 .func  smpl(k)   'edge(first + 4 + 4*k + (k > 15)*(again - first - 64))'
 .func  centre(c) '(c + 0.5)*lsb'
@@ -60,6 +63,7 @@ Vstart start  0  pwl(0 0
 +                    {edge(first) + per/4}      0       {edge(first) + per/4 + tedge}      {vddd}
 +                    {edge(first + 63) + per/4} {vddd}  {edge(first + 63) + per/4 + tedge} 0
 +                    {edge(again) + per/4}      0       {edge(again) + per/4 + tedge}      {vddd})
+Vpd    pd     0  0
 
 * Code centres, alternating from the two ends of the scale
 Vsrc   src    0  pwl(0 {centre(0)}
@@ -100,7 +104,7 @@ Rsrc   src    vin  1k
 * Converter
 * ----------------------------------------------------------------------
 
-Xadc   vin vrefp vrefn clk rst_n start d0 d1 d2 d3 d4 d5 d6 d7 eoc
+Xadc   vin vrefp vrefn clk rst_n start pd d0 d1 d2 d3 d4 d5 d6 d7 eoc rdy
 +      vdda vssa vddd vssd lairs_top
 
 * Each output drives a logic input and its wire.
@@ -113,6 +117,7 @@ Cd5    d5   0  10f
 Cd6    d6   0  10f
 Cd7    d7   0  10f
 Ceoc   eoc  0  10f
+Crdy   rdy  0  10f
 
 * ----------------------------------------------------------------------
 * Analysis

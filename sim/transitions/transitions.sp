@@ -7,6 +7,8 @@
 .include $ROOT/design/core/core.spice
 .include $ROOT/design/lairs_top/lairs_top.spice
 
+.include $ROOT/build/rtl/wake_cycles.spice
+
 .model lairs_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/lairs_cosim.so"
 
 * ----------------------------------------------------------------------
@@ -28,9 +30,10 @@
 .param drop    = 'vref/(rladder + 2)'
 .param lsbpin  = '(vref - 2*drop)/256'
 
-* Clock edge n rises at (n + 0.5) periods. The first start is seen on
-* edge 9, so conversion k samples on edge 12 + 4k, back to back.
-.param first = 8
+* Clock edge n rises at (n + 0.5) periods. Reset is released after edge
+* 2 and rdy rises about WAKE_CYCLES periods later. Start rises after edge
+* first, so conversion k samples on edge first + 4 + 4k, back to back.
+.param first = 'wake_cycles + 8'
 .func  edge(n)    '(n + 0.5)*per'
 .func  smpl(k)    'edge(first + 4 + 4*k)'
 .func  centre(c)  '(c + 0.5)*lsb'
@@ -55,6 +58,7 @@ Rrefn  refn   vrefn  1
 Vclk   clk    0  pulse(0 {vddd} {per/2 - tedge/2 + 7p} {tedge} {tedge} {per/2 - tedge} {per})
 Vrst   rst_n  0  pwl(0 0  {edge(2) + per/4} 0  {edge(2) + per/4 + tedge} {vddd})
 Vstart start  0  pwl(0 0  {edge(first) + per/4} 0  {edge(first) + per/4 + tedge} {vddd})
+Vpd    pd     0  0
 
 * Conversion 0 warms up at a code centre. The others sit 0.25, 0.5 and
 * 1 mV below and above transitions 8, 72, 128 (a row boundary) and 247,
@@ -90,7 +94,7 @@ Rsrc   src    vin  1k
 * Converter
 * ----------------------------------------------------------------------
 
-Xadc   vin vrefp vrefn clk rst_n start d0 d1 d2 d3 d4 d5 d6 d7 eoc
+Xadc   vin vrefp vrefn clk rst_n start pd d0 d1 d2 d3 d4 d5 d6 d7 eoc rdy
 +      vdda vssa vddd vssd lairs_top
 
 Cd0    d0   0  10f
@@ -102,6 +106,7 @@ Cd5    d5   0  10f
 Cd6    d6   0  10f
 Cd7    d7   0  10f
 Ceoc   eoc  0  10f
+Crdy   rdy  0  10f
 
 * ----------------------------------------------------------------------
 * Analysis

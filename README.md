@@ -165,7 +165,7 @@ bring. `.ci/run` runs the same lines.
 
     apt-get update
     apt-get install -y --no-install-recommends make g++ patch
-    python3 -m pip install pytest numpy scipy klayout
+    python3 -m pip install pytest numpy scipy matplotlib klayout
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the list in `signoff/pending`.
