@@ -33,7 +33,7 @@ Xc1b   gnon  vssa cap_cmim  w=18u  l=18u  m=1
 * ----------------------------------------------------------------------
 
 .subckt startup_cell vdda vddd vssa vbn vcm
-Xbias  vdda vssa vbn vcm  bias
+Xbias  vdda vssa vbn vcm vssa  bias
 Cvbn   vbn  vssa  100f
 Cvcm   vcm  vssa  100f
 
@@ -49,7 +49,7 @@ Rin    vin_s  vin   1k
 Vref   ref_s  vssa  {vin}
 Rref   ref_s  ref   2k
 
-Xcmp   vdda vssa vin ref vcm vbn az1 az1_n az2 az2_n smp cmp out  comparator
+Xcmp   vdda vssa vin ref vcm vbn az1 az1_n az2 az2_n smp cmp out vssa  comparator
 Xdn    vddd vssa out dn  level_down
 Cdn    dn   vssa  20f
 
