@@ -27,7 +27,7 @@ endif
 
 all: netlists cosim ctrl layout
 
-netlists: $(LEAF_NET) $(NETLIST)/ladder.spice
+netlists: $(LEAF_NET) $(NETLIST)/ladder.spice $(NETLIST)/wake_cycles.spice
 
 # ----------------------------------------------------------------------
 # Leaf cells from xschem
@@ -45,6 +45,15 @@ $(NETLIST)/%.spice: design/$$*/$$*.sch
 # The drawn ladder is checked against its upper level with the row in it
 $(NETLIST)/ladder.spice: design/ladder/ladder.spice $(NETLIST)/ladder_row.spice
 	cat $^ > $@
+
+# The wake bench reads the controller's wake count
+WAKE_RE   := ^[^/]*\<parameter[[:space:]]+int[[:space:]]+unsigned[[:space:]]+WAKE_CYCLES[[:space:]]*=[[:space:]]*([0-9]+)\>.*
+
+$(NETLIST)/wake_cycles.spice: rtl/lairs_ctrl.sv
+	@mkdir -p $(NETLIST)
+	@grep -Eq '$(WAKE_RE)' $< || { echo "$<: no WAKE_CYCLES parameter" >&2; exit 1; }
+	sed -nE 's/$(WAKE_RE)/.param wake_cycles = \1/p' $< | head -n 1 > $@
+	@test -s $@
 
 # ----------------------------------------------------------------------
 # Controller library for d_cosim
