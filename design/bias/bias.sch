@@ -236,7 +236,7 @@ m=10
 C {devices/lab_pin.sym} 1800 -430 0 0 {name=l57 sig_type=std_logic lab=fast_top}
 C {devices/lab_pin.sym} 1800 -370 0 0 {name=l58 sig_type=std_logic lab=fast_mid}
 T {ten of R2 in parallel, a tenth of the slow
-divider; recharges 17.4 pF in about 75 ns at tt} 1840 -420 0 0 0.15 0.15 {}
+divider; time constant on vcm about 55 ns at tt} 1840 -420 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1800 -200 0 0 {name=R5
 w=1u
 l=58u
