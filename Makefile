@@ -46,12 +46,14 @@ $(NETLIST)/%.spice: design/$$*/$$*.sch
 $(NETLIST)/ladder.spice: design/ladder/ladder.spice $(NETLIST)/ladder_row.spice
 	cat $^ > $@
 
-# The converter decks time their first start from the controller's wake
-# count.
+# The converter and wake decks read the controller's wake count.
+WAKE_RE   := ^[^/]*\<parameter[[:space:]]+int[[:space:]]+unsigned[[:space:]]+WAKE_CYCLES[[:space:]]*=[[:space:]]*([0-9]+)\>.*
+
 $(BUILD)/rtl/wake_cycles.spice: rtl/lairs_ctrl.sv
 	@mkdir -p $(dir $@)
-	sed -n 's/^ *parameter int unsigned WAKE_CYCLES *= *\([0-9][0-9]*\).*/.param wake_cycles = \1/p' $< > $@
-	@test -s $@ || { echo "no WAKE_CYCLES line in $<"; rm -f $@; exit 1; }
+	@grep -Eq '$(WAKE_RE)' $< || { echo "$<: no WAKE_CYCLES parameter" >&2; exit 1; }
+	sed -nE 's/$(WAKE_RE)/.param wake_cycles = \1/p' $< | head -n 1 > $@
+	@test -s $@
 
 # ----------------------------------------------------------------------
 # Controller library for d_cosim
