@@ -26,6 +26,7 @@ set sizes {
          S5d     sg13_hv_nmos  0.5    0.45   1
          M8      sg13_hv_pmos  0.5    1.0    1
          M9      sg13_hv_nmos  0.5    2.0    1
+         MPD     sg13_hv_nmos  0.3    0.45   1
 }
 
 # Capacitor sizes
@@ -37,7 +38,7 @@ set caps {
 }
 
 # Ports in the schematic's order
-set ports {vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out}
+set ports {vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out pd}
 
 set folder [file normalize build/layout/comparator]
 file mkdir $folder
@@ -264,6 +265,12 @@ set y5 [expr {$yl + 3.4}]
 place S5  S5  1 [expr {$xc2 - 3.2}] $y5
 place S5d S5d 1 [expr {$xc2 - 1.6}] $y5
 
+# Power-down hold of x beside S5d, at the kit's least width because it
+# only has to beat leakage, and its drain junction loads x. It stands
+# 0.4 um higher than S5d, so that pd can leave its gate below it, away
+# from az2_n.
+place MPD MPD 1 $xc2 [expr {$y5 + 0.4}]
+
 # Input switches beside C1, their shared node on C1's bottom plate
 set x1 [expr {$ax + 24.5}]
 place S1 S1 1 $x1 [expr {$yc0 + 4.0}]
@@ -476,6 +483,21 @@ hstrap m2 7.3 [x S5 gate] $xright
 vstrap m2 [x S5d gate] [y S5d gate] 7.9 0.2
 hstrap m2 7.9 [x S5d gate] $xright
 
+# Power-down hold: drain on the x strap, source across on Metal2 and
+# down on Metal1 to the substrate tie between M8 and M9, gate to the
+# right edge
+set ypd 8.75
+set yclamp [expr {[y MPD 0] + 0.15}]
+set xhold [expr {([x M8 1] + [x M9 0]) / 2}]
+via via2 [x MPD 0] $yclamp
+hstrap m3 $yx2 [x M6 gate] [x MPD 0]
+vstrap m3 [x MPD 0] $yx2 $yclamp
+hstrap m2 $yclamp [x MPD 1] $xhold
+via via1 $xhold $yclamp
+vstrap m1 $xhold $ysub $yclamp
+gate_stub MPD $ypd
+hstrap m2 $ypd [x MPD gate] $xright 0.2
+
 # out to the right edge, vdda of M6 and M8 from a well tie below them
 set yout 4.7
 foreach {label k} {M8 1 M9 0} {
@@ -577,7 +599,8 @@ set pins [list \
     az2_n m2 $xright 7.9 \
     smp   m2 $xedge [expr {[y S1 gate] - 0.6}] \
     cmp   m2 $xedge [expr {[y S2 gate] - 0.6}] \
-    out   m3 $xright $yout]
+    out   m3 $xright $yout \
+    pd    m2 $xright $ypd]
 set index 1
 foreach {net layer px py} $pins {
     box values [snap [expr {$px - 0.1}]]um [snap [expr {$py - 0.1}]]um \
