@@ -44,7 +44,7 @@ Vref   rsrc   0  dc {vlevel} ac 1
 XRref  rsrc   vref  vssa  rppd  w=1u  l=8u  b=0  m=1
 
 * Tail bias and vcm from the bias cell of the bank
-Xbias  vdda   vssa  vbn  vcm  bias
+Xbias  vdda   vssa  vbn  vcm  vssa  bias
 
 * Phases, auto-zero levels first, set to the compare state by alter
 Vaz1   paz1   0  {vdd}
@@ -64,7 +64,7 @@ Rcmp   pcmp   cmp    {rphase}
 * DUT
 * ----------------------------------------------------------------------
 
-Xdut   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out  comparator
+Xdut   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out vssa  comparator
 Xshift vddd vssa out dout  level_down
 Cout   out    vssa  5f
 

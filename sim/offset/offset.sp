@@ -87,7 +87,7 @@ Cwcmp    cmp    vssa  100f
 Cwvbn    vbn    vssa  100f
 Cwvcm    vcm    vssa  100f
 
-Xbias    vdda  vssa  vbn  vcm  bias
+Xbias    vdda  vssa  vbn  vcm  vssa  bias
 
 * ----------------------------------------------------------------------
 * Input and reference
@@ -136,27 +136,27 @@ XMfarlo  j1    farlo  vref  vssa  sg13_hv_nmos  w=2u  l=0.45u  ng=1  m=1
 * DUT and the rest of the bank
 * ----------------------------------------------------------------------
 
-Xdut     vdda vssa vin vref  vcm vbn az1 az1_n az2 az2_n smp cmp out    comparator
+Xdut     vdda vssa vin vref  vcm vbn az1 az1_n az2 az2_n smp cmp out    vssa  comparator
 Xdown    vddd vssd out dout  level_down
 Cout     out   vssa  5f
 Cdout    dout  vssd  20f
 
 * The other 14 comparators share the input, phase, bias and vcm lines.
 * Their outputs load only their own level_down, which the DUT never sees.
-Xcmp1    vdda vssa vin ref1  vcm vbn az1 az1_n az2 az2_n smp cmp out1   comparator
-Xcmp2    vdda vssa vin ref2  vcm vbn az1 az1_n az2 az2_n smp cmp out2   comparator
-Xcmp3    vdda vssa vin ref3  vcm vbn az1 az1_n az2 az2_n smp cmp out3   comparator
-Xcmp4    vdda vssa vin ref4  vcm vbn az1 az1_n az2 az2_n smp cmp out4   comparator
-Xcmp5    vdda vssa vin ref5  vcm vbn az1 az1_n az2 az2_n smp cmp out5   comparator
-Xcmp6    vdda vssa vin ref6  vcm vbn az1 az1_n az2 az2_n smp cmp out6   comparator
-Xcmp7    vdda vssa vin ref7  vcm vbn az1 az1_n az2 az2_n smp cmp out7   comparator
-Xcmp9    vdda vssa vin ref9  vcm vbn az1 az1_n az2 az2_n smp cmp out9   comparator
-Xcmp10   vdda vssa vin ref10 vcm vbn az1 az1_n az2 az2_n smp cmp out10  comparator
-Xcmp11   vdda vssa vin ref11 vcm vbn az1 az1_n az2 az2_n smp cmp out11  comparator
-Xcmp12   vdda vssa vin ref12 vcm vbn az1 az1_n az2 az2_n smp cmp out12  comparator
-Xcmp13   vdda vssa vin ref13 vcm vbn az1 az1_n az2 az2_n smp cmp out13  comparator
-Xcmp14   vdda vssa vin ref14 vcm vbn az1 az1_n az2 az2_n smp cmp out14  comparator
-Xcmp15   vdda vssa vin ref15 vcm vbn az1 az1_n az2 az2_n smp cmp out15  comparator
+Xcmp1    vdda vssa vin ref1  vcm vbn az1 az1_n az2 az2_n smp cmp out1   vssa  comparator
+Xcmp2    vdda vssa vin ref2  vcm vbn az1 az1_n az2 az2_n smp cmp out2   vssa  comparator
+Xcmp3    vdda vssa vin ref3  vcm vbn az1 az1_n az2 az2_n smp cmp out3   vssa  comparator
+Xcmp4    vdda vssa vin ref4  vcm vbn az1 az1_n az2 az2_n smp cmp out4   vssa  comparator
+Xcmp5    vdda vssa vin ref5  vcm vbn az1 az1_n az2 az2_n smp cmp out5   vssa  comparator
+Xcmp6    vdda vssa vin ref6  vcm vbn az1 az1_n az2 az2_n smp cmp out6   vssa  comparator
+Xcmp7    vdda vssa vin ref7  vcm vbn az1 az1_n az2 az2_n smp cmp out7   vssa  comparator
+Xcmp9    vdda vssa vin ref9  vcm vbn az1 az1_n az2 az2_n smp cmp out9   vssa  comparator
+Xcmp10   vdda vssa vin ref10 vcm vbn az1 az1_n az2 az2_n smp cmp out10  vssa  comparator
+Xcmp11   vdda vssa vin ref11 vcm vbn az1 az1_n az2 az2_n smp cmp out11  vssa  comparator
+Xcmp12   vdda vssa vin ref12 vcm vbn az1 az1_n az2 az2_n smp cmp out12  vssa  comparator
+Xcmp13   vdda vssa vin ref13 vcm vbn az1 az1_n az2 az2_n smp cmp out13  vssa  comparator
+Xcmp14   vdda vssa vin ref14 vcm vbn az1 az1_n az2 az2_n smp cmp out14  vssa  comparator
+Xcmp15   vdda vssa vin ref15 vcm vbn az1 az1_n az2 az2_n smp cmp out15  vssa  comparator
 Cout1    out1   vssa  5f
 Cout2    out2   vssa  5f
 Cout3    out3   vssa  5f

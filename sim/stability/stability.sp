@@ -17,7 +17,7 @@
 * brings the gate of M2 out as g2 and the gates of M6 and M7 as g6. Keep
 * it in step with the schematic. copy_error_mv compares it with the real
 * cell at DC.
-.subckt comparator_open vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out
+.subckt comparator_open vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out pd
 + ginv g2 x g6
 XMS1    vin   smp    cin   vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
 XMS2    vref  cmp    cin   vssa  sg13_hv_nmos  w=2u    l=0.45u  ng=1  m=1
@@ -43,6 +43,7 @@ XMS5    y     az2    x     vssa  sg13_hv_nmos  w=1u    l=0.45u  ng=1  m=1
 XMS5d   x     az2_n  x     vssa  sg13_hv_nmos  w=0.5u  l=0.45u  ng=1  m=1
 XM8     out   y      vdda  vdda  sg13_hv_pmos  w=0.5u  l=1u     ng=1  m=1
 XM9     out   y      vssa  vssa  sg13_hv_nmos  w=0.5u  l=2u     ng=1  m=1
+XMPD    x     pd     vssa  vssa  sg13_hv_nmos  w=0.3u  l=0.45u  ng=1  m=1
 .ends
 
 * ----------------------------------------------------------------------
@@ -59,7 +60,7 @@ Vref   rsrc   0  {vlevel}
 Rref   rsrc   vref  1k
 
 * Tail bias and vcm from the bias cell of the bank
-Xbias  vdda   vssa  vbn  vcm  bias
+Xbias  vdda   vssa  vbn  vcm  vssa  bias
 
 * Auto-zero state held as DC levels
 Vhigh  phigh  0  {vdd}
@@ -75,7 +76,7 @@ Rcmp   plow   cmp    {rphase}
 * DUT
 * ----------------------------------------------------------------------
 
-Xdut   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out
+Xdut   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp out vssa
 +      ginv g2 x g6  comparator_open
 Xshift vddd vssa out dout  level_down
 Cout   out    vssa  5f
@@ -94,7 +95,7 @@ Vp2    g6     x     dc 0 ac 0
 Ip2    0      g6    dc 0 ac 0
 
 * Real cell in the same state, for the DC check of the copy
-Xref   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp outref  comparator
+Xref   vdda vssa vin vref vcm vbn az1 az1_n az2 az2_n smp cmp outref vssa  comparator
 Xshref vddd vssa outref drefo  level_down
 
 * ----------------------------------------------------------------------
