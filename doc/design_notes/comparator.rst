@@ -196,3 +196,103 @@ signoff/lairs.toml delay --corner ss_hot``). Doubling the widths as well
 gained only 8 ns more on the drawn comparator as first routed, for twice
 the current, so it was not taken. The preamp loop margin was then 74.9 deg at ff_cold
 (``signoff sim signoff/lairs.toml stability --corner ff_cold``).
+
+Power-down hold on x
+--------------------
+
+In power-down S5 is open, and x would float on C2. Leakage would then
+carry it through the second stage's trip point, where the second and
+third stages of the bank draw about 330 uA. MPD, an sg13_hv_nmos of
+0.3u/0.45u from x to vssa, holds x low while pd is high. M6 then holds y
+at vdda and M9 holds out low, so both stages draw leakage only. S5 must
+stay open whenever pd is high, because with S5 closed MPD would draw
+current from M6 through y. The port is given in the following table.
+
+====  =========  ======  ====================================================
+Port  Direction  Level   Function
+====  =========  ======  ====================================================
+pd    input      VDDA    Power-down, active high, from a level_up; holds x low
+====  =========  ======  ====================================================
+
+MPD has the kit's least width and length for sg13_hv_nmos, because it
+only has to beat leakage, and every square micron of its drain loads x
+in normal operation. DC operating points of the device alone, with
+1.6 V on its drain (50 mV for the on-resistance), gave the figures in
+the following table.
+
+=============  ==================  ===================  ===============
+Corner, temp   On, pd at VDDA      Ron near vssa        Off, pd at 0 V
+=============  ==================  ===================  ===============
+ss, 125 C      100 uA              7.3 kOhm             2.4 pA
+tt, 125 C      132 uA              6.3 kOhm             12.7 pA
+ff, 125 C      167 uA              5.6 kOhm             67.7 pA
+ff, -40 C      226 uA              3.4 kOhm             0.002 pA
+=============  ==================  ===================  ===============
+
+With C2 on x, the hold pulls x to vssa within about 10 ns. Off, it
+leaks at most 68 pA, which moves x by about 0.3 mV over a 750 ns compare
+state, under 0.02 mV at the input.
+
+The decks that run one comparator in normal operation (offset, noise
+and stability) tie pd low, and the bias cell's pd with it. The opened
+copy in the stability deck carries MPD as well. On the extracted
+comparator ``signoff run signoff/comparator.toml --only spec`` (20 seeds
+at four corners, noise at 125 C) and ``signoff sim signoff/lairs.toml
+stability --corner ff_cold`` gave the figures in the following table.
+
+=========  ==================  ==============================  ====================
+Corner     offset_mv, worst    offset_signed_mv, sigma         noise_mv_rms, 125 C
+=========  ==================  ==============================  ====================
+tt         0.083               0.036                           0.188
+ss_hot     0.060               0.028                           0.177
+ss_cold    0.093               0.030                           0.177
+ff_cold    0.100               0.048                           0.200
+=========  ==================  ==============================  ====================
+
+The phase margin was 74.9 deg at ff_cold, as before the hold. The worst
+offset fell from 0.191 mV, but not because of the hold. Extraction lists
+MPD in the middle of the cell's devices, and the seeded mismatch draws
+of every device after it change. A copy of the netlist with MPD moved to
+the end of the cell read 0.161, -0.092 and -0.023 mV for samples 4, 5
+and 1 at ff_cold, where the drawing without the hold read 0.191, -0.061
+and 0.010 mV. The hold itself shifts every sample by about -0.03 mV.
+
+That shift is the nominal signed offset, read with ``signoff sim
+signoff/comparator.toml offset --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`` and the same with ``--schematic``. The results are given
+in the following table in mV.
+
+=========  =====================  ====================  ===================
+Corner     Extracted, no hold     Extracted, hold       Schematic, hold
+=========  =====================  ====================  ===================
+tt         0.024                  0.001                 0.072
+ss_hot     0.027                  0.010                 0.055
+ss_cold    0.002                  -0.015                0.044
+ff_cold    0.032                  0.001                 0.111
+=========  =====================  ====================  ===================
+
+On the schematic the hold moves the offset by 0.003 mV at most. In the
+extracted netlist pd runs between az2_n and x, and it takes az2_n's
+coupling to x from 0.183 to 0.159 fF, while az2's stays at 0.22 fF.
+When S5 opens, the two clocks' kicks on x then cancel less well. At
+ff_cold, restoring that one capacitor in a copy of the netlist gave
+0.027 mV, and deleting MPD and all of pd's wiring instead gave only
+0.003 mV. The extracted offset moved toward zero, but it now differs
+from the schematic's by up to 0.110 mV (ff_cold), where it differed by
+0.082 mV.
+
+The layout faults met while drawing the hold, each found with
+``signoff run signoff/comparator.toml --only drc,lvs,pex -v``, are given
+in the following list.
+
+- **Metal2 area at the source.** With the source taken to the substrate
+  tie on Metal1, the generator's Metal2 pad on the source stood alone,
+  0.058 um2 against 0.144 um2. The source now crosses to the drop on
+  Metal2.
+- **pd beside az2_n.** With MPD in line with S5d, pd ran 0.3 um above
+  az2_n and took 1.27 fF from it, which adds to the load of the whole
+  bank's az2_n line. MPD now stands 0.4 um above S5d's row instead of
+  0.2 um, and pd 0.3 um higher, which left 0.60 fF.
+- **Metal2 spacing at the gate.** Raised, MPD's gate contact came within
+  0.21 um of the drain's via to x and of the source strap. Both now sit
+  0.15 um above the centre of the source and drain contacts.

@@ -29,13 +29,17 @@ given in the following list, from the bottom up.
   and S3bpd, S3bp, S3b and S3bd in the same order on the vcm side.
 - C2 stands beside the S3 group on the po side, and the second and third
   stages (S5, S5d, M6 to M9) stand under C2, so po and x are local.
+- The power-down hold MPD stands to the right of S5d in the same row,
+  0.4 um higher. Its drain joins x's Metal3 strap, its source crosses
+  on Metal2 to a Metal1 drop between M8 and M9 onto the substrate tie,
+  and pd runs on Metal2 to the right edge above az2_n.
 - C1b and C1 sit side by side above everything, in one orientation, on
   the axis of the pair and mirror. The input switches S1 and S2 stand at
   the right of C1, on its bottom plate.
 - The clocks enter at the bottom edge. az1 and az1_n run under the pair
   and climb on Metal2 at both outer sides to their switch groups. az2
-  and az2_n, smp and cmp, vin, vref and out leave at the right edge,
-  vdda, vcm and vbn at the left.
+  and az2_n, smp and cmp, vin, vref, out and pd leave at the right
+  edge, vdda, vcm and vbn at the left.
 
 The matching choices are the following.
 
@@ -56,19 +60,22 @@ The matching choices are the following.
 
 The checks were run with ``signoff run signoff/comparator.toml --only
 drc,lvs,pex -v``, which takes about 10 s. Their results on the drawing
-as committed are given in the following table.
+of commit 213e4e6, which added the power-down hold, are given in the
+following table.
 
 =====================  ============================================
 Check or figure        Result
 =====================  ============================================
 drc                    no violation in the kit's KLayout deck
-lvs                    24 devices and 13 ports match
-pex                    104.7 fF of wiring capacitance
+lvs                    25 devices and 14 ports match
+pex                    106.3 fF of wiring capacitance
 comparator.area_um2    2142.2, against 2500 at most
 =====================  ============================================
 
-The density and antenna rules were not run, as signoff notes. The
-earlier drawing took 6366 um2 and carried 192.6 fF of wiring.
+The density and antenna rules were not run, as signoff notes. The hold
+fits inside the cell's outline, so the area is the same as before it,
+and the wiring grew from 104.7 fF. The earlier drawing took 6366 um2
+and carried 192.6 fF of wiring.
 
 2 Wiring
 --------
@@ -78,7 +85,7 @@ prints each net's total, the coupling of each held gate to each clock
 and the difference of the held gates' totals. Its tests are in
 tests/test_wiring.py. The table below comes from ``python3
 doc/wiring.py build/signoff/comparator/netlists/comparator.spice`` after
-the checks above.
+the checks above, on the drawing of commit 213e4e6.
 
 =====  ==========  ========  ==========================================
 Net    Wiring fF   Budget    Largest parts (fF)
@@ -91,13 +98,14 @@ az1_n  13.81
 po     11.58       12        vssa 3.0, ginv 2.8, mir 2.3, tail 1.3
 tail   9.08
 cin    8.48
-x      5.97        5         vssa 3.4, po 1.0, y 0.4, cin 0.4
+x      6.21        5 (6.5)   vssa 3.5, po 1.0, y 0.5, vdda 0.3
 vbn    4.12
-y      3.14
-az2    2.63
-az2_n  2.36
+y      3.17
+az2_n  2.70                  az2 1.5, pd 0.6, vssa 0.4, x 0.2
+az2    2.66
 vcm    1.56
-out    0.86
+pd     1.46                  vssa 0.8, az2_n 0.6, x 0.08
+out    0.90
 =====  ==========  ========  ==========================================
 
 po is within its budget. About 8 fF of it is the pair's and mirror's
@@ -108,14 +116,17 @@ took po from 15.1 to 13.0 fF. Putting po on the mirror's middle contact,
 so that it climbs to the mirror once instead of twice, took it to
 11.7 fF.
 
-x misses its budget by 1.0 fF. C2's bottom plate is x, and on its own
+x misses its 5 fF budget by 1.2 fF and meets the power-down mode's
+limit of 6.5 fF, given in brackets. C2's bottom plate is x, and on its own
 it carries about 4.3 fF (its Metal5 area to the substrate, its fringe to
 po and 0.2 fF to C1's bottom plate above it), which leaves 0.7 fF for
 the straps to S5, S5d, M6 and M7. Those take about 1.7 fF. Taking C2's
 top plate for x would move the bottom plate's 3.4 fF to po instead,
 which its budget can't take, and through C2 po carries x's load anyway.
 The miss stays listed here. The recovery row is met with it (section
-4).
+4). The power-down hold added 0.24 fF to x: 0.18 fF to vssa from its
+drain contact and source strap, 0.08 fF to pd across its gate, and
+0.02 fF less to az2_n, which pd now partly shields.
 
 3 Held gates
 ------------
@@ -135,7 +146,8 @@ cmp    3.9       0         3.9
 =====  ========  ========  ==========
 
 Every difference is within 5 aF, and the totals of ginv and gnon differ
-by 0.84 fF, within 1 fF. The ABBA rails are mirror images in x but not
+by 0.84 fF, within 1 fF. The power-down hold left every figure of this
+table as it was. The ABBA rails are mirror images in x but not
 in y, and on their own they left gnon 15 aF more coupling from az1. The
 az1_n lines therefore run inward past the PMOS gates by 2.45 um on the
 ginv side and 2.3 um on the gnon side, and the az1 line on the ginv side
@@ -167,7 +179,9 @@ ff_cold   63.3            100.1
 
 The row's 120 ns is met at every corner. The first cut of this
 floorplan, before the clock, trunk and tail moves of section 6, read
-105.8 ns at ss_hot.
+105.8 ns at ss_hot. The delay bench has not been run on the drawing
+with the power-down hold, which adds 0.24 fF of wiring and one small
+junction to x.
 
 5 Offset and noise
 ------------------
@@ -177,7 +191,9 @@ corners, read at most 0.191 mV in the comparator's configuration and
 0.143 mV in the converter's, both at ff_cold, where the earlier drawing
 read 0.40 and 0.45 mV. The noise row read at most 0.201 mV at ff_cold
 and 125 C. fault_s3_dummy read up to 1.71 mV, with 30 of its 80 samples
-over 1.2 mV, and fault_input_finger failed LVS.
+over 1.2 mV, and fault_input_finger failed LVS. The figures with the
+power-down hold drawn, and the hold's effect on the nominal offset, are
+in the comparator design notes (Power-down hold on x).
 
 The nominal signed offset, without mismatch, was read with ``signoff sim
 signoff/comparator.toml offset --corner CORNER --samples 0`` and the same
