@@ -55,3 +55,66 @@ def test_fine_partner_of_an_odd_coarse_row_is_reversed(rows):
     coarse, fine, row, code = by_label(rows)["coarse all ones (111111111111111)"]
     assert (row, code) == (15, 15 * 16 + logic.FINE_PARTNER)
     assert (fine == (np.arange(logic.COMPARATORS) >= logic.COMPARATORS - logic.FINE_PARTNER)).all()
+
+
+# ----------------------------------------------------------------------
+# Wake count and reset test
+# ----------------------------------------------------------------------
+
+def test_wake_cycles_read_from_the_rtl():
+    source = logic.RTL.read_text()
+    assert logic.wake_cycles(source) >= 1
+    assert logic.wake_cycles("module m #(\n    parameter int unsigned WAKE_CYCLES = 24\n) ();\n") == 24
+
+
+@pytest.mark.parametrize("source", [
+    "    parameter int WAKE_CYCLES = 18\n",
+    "    parameter WAKE_CYCLES = 18\n",
+    "    // parameter int unsigned WAKE_CYCLES = 18\n",
+    "    parameter int unsigned WAKE_CYCLES = 18\n    parameter int unsigned WAKE_CYCLES = 20\n",
+])
+def test_wake_cycles_needs_one_line_in_its_form(source):
+    with pytest.raises(logic.BenchError):
+        logic.wake_cycles(source)
+
+
+def test_power_down_vectors_are_random_ones(rows):
+    first = logic.first_random(rows)
+    assert rows[first][0].startswith("random ")
+    assert not rows[first - 1][0].startswith("random ")
+
+
+def reset_output(under="0" * 29, after="0" * 29, registers="0" * 64, conversions=4, wrong=0):
+    return "\n".join([
+        "reset test with pd 1",
+        f"unknown output bits under reset: {under.count('1')} of 29 (mask {under})",
+        f"unknown output bits after release: {after.count('1')} of 29 (mask {after})",
+        f"unknown register bits at release: {registers.count('1')} of 64 (mask {registers})",
+        f"conversions after release: {conversions}, {wrong} with wrong data",
+    ]) + "\n"
+
+
+def test_reset_figures_read_every_line():
+    after = "1" + "0" * 28
+    masks, conversions, wrong = logic.reset_figures(reset_output(after=after, conversions=3, wrong=1))
+    assert masks == {"under reset": "0" * 29, "after release": after, "at release": "0" * 64}
+    assert (conversions, wrong) == (3, 1)
+
+
+def test_reset_figures_refuse_a_count_that_disagrees_with_its_mask():
+    text = reset_output().replace("under reset: 0 of 29", "under reset: 2 of 29")
+    with pytest.raises(logic.BenchError):
+        logic.reset_figures(text)
+
+
+def test_reset_figures_refuse_a_missing_register_line():
+    text = "\n".join(line for line in reset_output().splitlines() if "register" not in line)
+    with pytest.raises(logic.BenchError):
+        logic.reset_figures(text)
+
+
+def test_unknown_bits_count_once_across_runs():
+    pd_low = {"under reset": "0" * 27 + "11", "after release": "0" * 28 + "1", "at release": "0" * 63 + "1"}
+    pd_high = {"under reset": "0" * 29, "after release": "1" + "0" * 28, "at release": "0" * 62 + "11"}
+    assert logic.unknown_count([pd_low]) == 3
+    assert logic.unknown_count([pd_low, pd_high]) == 5

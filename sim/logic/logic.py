@@ -26,8 +26,12 @@ FINE_PARTNER = 6
 ROW_PARTNERS = (8, 9)
 ECHOED       = 40
 
-# Two conversions after each of the reset test's two releases
+# Two conversions after each of the reset test's two releases, in each
+# of its runs with pd low and pd high
 RESET_CONVERSIONS = 4
+PD_LEVELS         = (0, 1)
+OUTPUT_BITS       = 29
+STATE_BITS        = 64
 
 # Words next to a transition and their counts, comparator 1 first, as
 # given in the design notes of the logic bench
@@ -168,6 +172,22 @@ def vectors():
     return rows
 
 
+def wake_cycles(source):
+    """WAKE_CYCLES from the one line of the RTL that sets it."""
+    found = re.findall(r"^\s*parameter int unsigned WAKE_CYCLES = (\d+)\b", source, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} lines set WAKE_CYCLES in {RTL.name}, where one is expected")
+    return int(found[0])
+
+
+def first_random(rows):
+    """Index of the first random vector, where the power-down cases begin."""
+    for index, row in enumerate(rows):
+        if row[0].startswith("random "):
+            return index
+    raise BenchError("no random vectors")
+
+
 def write_vectors(rows, path):
     with open(path, "w") as out:
         for _, stream, width, coarse, fine, row, code in rows:
@@ -188,7 +208,7 @@ def run(command, log, cwd):
     return output
 
 
-def verilator_bench(work, rows):
+def verilator_bench(work, rows, wake):
     vector_file = work / "vectors.txt"
     write_vectors(rows, vector_file)
 
@@ -196,11 +216,15 @@ def verilator_bench(work, rows):
     run(["verilator", "--binary", "--timing", "--build-jobs", "2", "--Mdir", str(work / "obj"),
          "--top-module", "logic_tb", "-o", "logic_tb", str(HERE / "logic_tb.sv"), str(RTL)],
         work / "verilator.log", work)
-    output = run([str(work / "obj" / "logic_tb"), f"+vectors={vector_file}"], work / "logic_tb.log", work)
+    output = run([str(work / "obj" / "logic_tb"), f"+vectors={vector_file}", f"+wake_cycles={wake}",
+                  f"+pd_vectors={first_random(rows)}"], work / "logic_tb.log", work)
 
     read = re.search(r"^vectors read: (\d+)$", output, re.M)
     if not read or int(read.group(1)) != len(rows):
         raise BenchError(f"the testbench did not read all {len(rows)} vectors")
+    taken = re.search(r"^wake cycles: (\d+)$", output, re.M)
+    if not taken or int(taken.group(1)) != wake:
+        raise BenchError(f"the testbench did not take WAKE_CYCLES = {wake}")
     summary = re.search(r"^logic_tb: (\d+) checks, (\d+) failed$", output, re.M)
     if not summary:
         raise BenchError("the testbench ended without its summary line")
@@ -220,31 +244,59 @@ def verilator_bench(work, rows):
     return failed
 
 
-def icarus_reset(work):
-    run(["iverilog", "-g2012", "-o", str(work / "reset.vvp"), str(HERE / "reset_tb.sv"), str(RTL)],
-        work / "iverilog.log", work)
-    output = run(["vvp", "-n", str(work / "reset.vvp")], work / "reset.log", work)
-
+def reset_figures(output):
+    """Masks of unknown output bits under reset and after release and of
+    unknown register bits at release, conversions and wrong conversions
+    from one run of the reset test."""
     masks = {}
-    for phase in ("under reset", "after release"):
-        found = re.findall(rf"^unknown output bits {phase}: (\d+) of 27 \(mask ([01]{{27}})\)$", output, re.M)
+    for phase, what, bits in (("under reset", "output", OUTPUT_BITS), ("after release", "output", OUTPUT_BITS),
+                              ("at release", "register", STATE_BITS)):
+        found = re.findall(rf"^unknown {what} bits {phase}: (\d+) of {bits} "
+                           rf"\(mask ([01]{{{bits}}})\)$", output, re.M)
         if len(found) != 1 or found[0][1].count("1") != int(found[0][0]):
-            raise BenchError(f"the reset test ended without its line for unknown outputs {phase}")
-        masks[phase] = int(found[0][1], 2)
-        print(f"icarus: unknown outputs {phase}, mask {found[0][1]} (sample, allow, rowsel, data, eoc)")
+            raise BenchError(f"the reset test ended without its line for unknown {what} bits {phase}")
+        masks[phase] = found[0][1]
     done = re.findall(r"^conversions after release: (\d+), (\d+) with wrong data$", output, re.M)
     if len(done) != 1:
         raise BenchError("the reset test ended without its conversion count")
-    conversions, wrong = int(done[0][0]), int(done[0][1])
-    print(f"icarus: {conversions} conversions after release, {wrong} with wrong data")
+    return masks, int(done[0][0]), int(done[0][1])
 
-    # Unknown outputs explain a lost conversion. Without them the test
-    # must have seen both of its runs.
-    unknown = bin(masks["under reset"] | masks["after release"]).count("1")
-    if unknown == 0 and (conversions != RESET_CONVERSIONS or wrong != 0):
-        raise BenchError(f"the reset test saw {conversions} conversions, {wrong} of them wrong, "
-                         f"where {RESET_CONVERSIONS} right ones are expected")
-    return unknown
+
+def unknown_count(runs):
+    """Output bits unknown at any reading of any run, and register bits
+    unknown at any release of any run."""
+    outputs = registers = 0
+    for masks in runs:
+        outputs |= int(masks["under reset"], 2) | int(masks["after release"], 2)
+        registers |= int(masks["at release"], 2)
+    return bin(outputs).count("1") + bin(registers).count("1")
+
+
+def icarus_reset(work, wake):
+    run(["iverilog", "-g2012", "-o", str(work / "reset.vvp"), str(HERE / "reset_tb.sv"), str(RTL)],
+        work / "iverilog.log", work)
+
+    seen = []
+    for level in PD_LEVELS:
+        output = run(["vvp", "-n", str(work / "reset.vvp"), f"+wake_cycles={wake}", f"+pd_level={level}"],
+                     work / f"reset_pd{level}.log", work)
+        if not re.search(rf"^reset test with pd {level}$", output, re.M):
+            raise BenchError(f"the reset test did not run with pd {level}")
+        masks, conversions, wrong = reset_figures(output)
+        for phase in ("under reset", "after release"):
+            print(f"icarus, pd {level}: unknown outputs {phase}, mask {masks[phase]} "
+                  f"(sample, allow, rowsel, data, eoc, rdy, pd_a)")
+        print(f"icarus, pd {level}: {masks['at release'].count('1')} unknown register bits at release "
+              f"(busy, cycle, row, start and pd synchronisers, wake_count)")
+        print(f"icarus, pd {level}: {conversions} conversions after release, {wrong} with wrong data")
+
+        # Unknown bits explain a lost conversion. Without them the test
+        # must have seen both of its releases convert.
+        if unknown_count([masks]) == 0 and (conversions != RESET_CONVERSIONS or wrong != 0):
+            raise BenchError(f"the reset test with pd {level} saw {conversions} conversions, {wrong} of "
+                             f"them wrong, where {RESET_CONVERSIONS} right ones are expected")
+        seen.append(masks)
+    return unknown_count(seen)
 
 
 # ----------------------------------------------------------------------
@@ -257,9 +309,10 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"]).resolve()
     work.mkdir(parents=True, exist_ok=True)
 
+    wake = wake_cycles(RTL.read_text())
     rows = vectors()
-    failed = verilator_bench(work, rows)
-    unknown = icarus_reset(work)
+    failed = verilator_bench(work, rows, wake)
+    unknown = icarus_reset(work, wake)
 
     print(f"failures = {failed}")
     print(f"reset_unknown_outputs = {unknown}")
