@@ -2,8 +2,10 @@
 // lairs_ctrl.sv    Conversion controller of the LAIRS converter
 // ----------------------------------------------------------------------
 
+// The wake count is 2 us at 6 MHz. The worst analog wake is 0.54 us at
+// ss_hot (wake bench), and the recharge pulse of bias ends by 1.48 us.
 module lairs_ctrl #(
-    parameter int unsigned WAKE_CYCLES = 18
+    parameter int unsigned WAKE_CYCLES = 12
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -22,9 +22,9 @@
 .param thold = 1u
 
 * Clock edge n rises at (n + 0.5) periods. Reset is released after edge
-* 2 and rdy rises about WAKE_CYCLES periods later. pd rises in the idle
-* state after edge enter, and the clock stops after three more edges.
-.param enter = 'wake_cycles + 8'
+* 2 and rdy rises on edge wake_cycles + 5. pd rises in the idle state
+* after edge enter, and the clock stops after three more edges.
+.param enter = 'wake_cycles + 6'
 .func  edge(n) '(n + 0.5)*per'
 .param tpd   = 'edge(enter) + per/4'
 .param toff  = 'edge(enter + 3) + 3*per/4'

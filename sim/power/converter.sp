@@ -23,14 +23,14 @@
 .param lsb   = 'vref/256'
 
 * Clock edge n rises at (n + 0.5) periods. Reset is released after edge
-* 2 and rdy rises about WAKE_CYCLES periods later. Start rises after edge
+* 2 and rdy rises on edge wake_cycles + 5. Start rises after edge
 * first, so conversion k samples on edge first + 4 + 4k and its data is
 * taken on edge first + 7 + 4k. The window runs from the middle of
 * conversion 0's coarse step to the middle of conversion 4's, so every
 * edge of a conversion (sample, coarse and fine capture, row select, eoc
 * rise and fall) falls in it exactly four times. Conversions 0 to 3 end
 * inside the run.
-.param first = 'wake_cycles + 8'
+.param first = 'wake_cycles + 6'
 .func  edge(n)   '(n + 0.5)*per'
 .func  smpl(k)   'edge(first + 4 + 4*k)'
 .func  centre(c) '(c + 0.5)*lsb'

@@ -23,12 +23,12 @@
 .param tramp = 200n
 
 * Clock edge n rises at (n + 0.5) periods. Reset is released after edge
-* 2, and rdy rises about WAKE_CYCLES periods later. Start rises after
+* 2, and rdy rises on edge wake_cycles + 5. Start rises after
 * edge first, so conversion 0 samples on edge first + 4 and conversion k
 * on edge first + 4 + 4k. Start falls after edge first + 63, so
 * conversion 15 is the last of the first run, and rises again after edge
 * again for conversions 16 to 31 (sampling on edge again + 4 + 4(k - 16)).
-.param first = 'wake_cycles + 8'
+.param first = 'wake_cycles + 6'
 .param again = 'first + 72'
 .func  edge(n)   '(n + 0.5)*per'
 .func  smpl(k)   'edge(first + 4 + 4*k + (k > 15)*(again - first - 64))'

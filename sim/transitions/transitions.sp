@@ -31,9 +31,9 @@
 .param lsbpin  = '(vref - 2*drop)/256'
 
 * Clock edge n rises at (n + 0.5) periods. Reset is released after edge
-* 2 and rdy rises about WAKE_CYCLES periods later. Start rises after edge
+* 2 and rdy rises on edge wake_cycles + 5. Start rises after edge
 * first, so conversion k samples on edge first + 4 + 4k, back to back.
-.param first = 'wake_cycles + 8'
+.param first = 'wake_cycles + 6'
 .func  edge(n)    '(n + 0.5)*per'
 .func  smpl(k)    'edge(first + 4 + 4*k)'
 .func  centre(c)  '(c + 0.5)*lsb'
