@@ -39,8 +39,10 @@ Xc1b   gnon  vssa cap_cmim  w=18u  l=18u  m=1
 * Bias with one comparator held in auto-zero
 * ----------------------------------------------------------------------
 
-.subckt wake_cell vdda vddd vssa vbn vcm pd_s
-Rpd    pd_s  pd   1k
+* pd comes from its level_up and runs the length of the bank, as in core.
+.subckt wake_cell vdda vddd vssa vbn vcm pd_d
+Xup    vdda vddd vssa pd_d pd  level_up
+Cpd    pd   vssa  100f
 Xbias  vdda vssa vbn vcm pd  bias
 Cvbn   vbn  vssa  100f
 Cvcm   vcm  vssa  100f
@@ -85,7 +87,7 @@ Vssa   vssa  0  0
 Vdda   vdda  0  {vdd}
 Vddd   vddd  0  {vddd}
 Vpd0   pd0   0  0
-Vpd1   pd1   0  pwl(0 {vdd} {thold} {vdd} {thold + tedge} 0)
+Vpd1   pd1   0  pwl(0 {vddd} {thold} {vddd} {thold + tedge} 0)
 
 * ----------------------------------------------------------------------
 * DUT
@@ -99,7 +101,7 @@ X1     vdda vddd vssa vbn1 vcm1 pd1  wake_cell
 * A long power-down leaves vcm at vssa through R3, the held gates and x
 * at vssa, and the mirror gate at VDDA. Every other node starts at 0 V
 * and finds its power-down state during the hold.
-.ic v(vdda)={vdd} v(vddd)={vddd} v(pd1)={vdd}
+.ic v(vdda)={vdd} v(vddd)={vddd} v(pd1)={vddd} v(x1.pd)={vdd}
 +   v(vcm1)=0 v(vbn1)=0 v(x1.xbias.vbp)={vdd}
 +   v(x1.xcmp.ginv)=0 v(x1.xcmp.gnon)=0 v(x1.xcmp.x)=0
 
