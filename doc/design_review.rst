@@ -23,7 +23,8 @@ with the comparator drawn and the model, logic and flow built, gave
 DR-19 to DR-25, from the layout, the extracted netlist, the benches and
 the delay deck run on copies of the extracted netlist. A reading of the
 revised floorplan, layout budgets and run-time budget, by hand, gave
-DR-26 to DR-29.
+DR-26 to DR-29. A reading of the power-down plan against the circuit and
+the logic, by hand, gave DR-30 to DR-33.
 
 2 Findings
 ----------
@@ -336,3 +337,49 @@ circuit does, and are listed in the following table.
      - Every output of the transistor controller is compared with the
        d_cosim controller's in the middle of every clock period.
      - ctrl_match of the power bench at tt, and tests/test_ctrl_match.py.
+   * - DR-30
+     - high
+     - After a long power-down vcm and the 15 held gates on C1b sit at a
+       rail, and the vcm divider recharges about 17 pF with a time
+       constant of 0.81 us at ss_cold, 3.7 us to 1 %, over the 3 us row.
+       A wake bench that starts from an operating point never sees it.
+     - bias switches in a divider of a tenth of the resistance for a
+       self-timed pulse of about 1 us after pd falls. The wake bench
+       starts from the state of a long power-down with .ic.
+     - wake_time and wake_margin of the wake bench at the four corners.
+       A scratch copy without the fast divider read 4.00 us at ss_cold
+       (bias notes).
+   * - DR-31
+     - high
+     - A power-down current read after an entry from auto-zero can't see
+       a missing hold on x, since leakage brings the second stage back
+       to its trip point only over milliseconds, while the bank draws
+       about 330 uA there.
+     - The current is read in a second run that starts in power-down
+       with x and y of every comparator at their trip point, 2 us later
+       and as its largest value over the run.
+     - pd_current_tt and pd_current, and fault_pd_clamp, which removes
+       the hold from the schematic and the layout and must fail
+       pd_current.
+   * - DR-32
+     - high
+     - In the first draft a reset drove the auto-zero state whatever pd
+       was, so a reset held in power-down drew 0.6 mA, rdy rose at once
+       after a reset pulse, and the wake bench never powered up in
+       power-down.
+     - Reset holds the power-down state. The wake count starts from the
+       later of the rst_n release and the synchronised pd release.
+     - The logic bench's reset and release cases and the reset test
+       with pd low and high, and wake_codes, which powers up in
+       power-down with rst_n released during the supply ramp.
+   * - DR-33
+     - high
+     - In the first draft an asynchronous pd cleared the drives and the
+       cycle counter while the data register's enable could change, so
+       pd one period before the end of cycle 3 could leave a mixture of
+       two words.
+     - pd passes a two-flop synchroniser and every action on it is
+       registered. The system keeps clk running for three periods after
+       pd rises.
+     - The logic bench's cases with pd in every cycle and one period
+       either side of the edge that ends cycle 3 (logic notes).

@@ -65,9 +65,12 @@ Ceoc   eoc  0  10f
 Crdy   rdy  0  10f
 
 * Every comparator starts with its second and third stages at the trip
-* point, the worst state that leakage can leave them in. Every other node
-* starts at zero and settles within the first microsecond.
-.ic
+* point, the worst state that leakage can leave them in. The pd line, vcm
+* and the bias lines start in their power-down state. vcm at 0 V matters,
+* because its decoupling goes to vdda and would draw microamps from vdda
+* while vcm discharged. Every other node starts at zero and settles
+* within the first microsecond.
+.ic v(xadc.xcore.pd)={vdd} v(xadc.xcore.vcm)=0 v(xadc.xcore.vbn)=0 v(xadc.xcore.xbias.vbp)={vdd}
 +    v(xadc.xcore.xbank.xcmp1.x)={vtrip} v(xadc.xcore.xbank.xcmp1.y)={vtrip}
 +    v(xadc.xcore.xbank.xcmp2.x)={vtrip} v(xadc.xcore.xbank.xcmp2.y)={vtrip}
 +    v(xadc.xcore.xbank.xcmp3.x)={vtrip} v(xadc.xcore.xbank.xcmp3.y)={vtrip}

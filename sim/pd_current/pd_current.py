@@ -30,7 +30,10 @@ READ = 2e-6
 FROM = 1e-6
 STOP = 3e-6
 
-# The controller deck's reset is released once its supply has ramped up.
+# The controller deck's supply ramps up in 200 ns. Its inputs step up
+# after the ramp, since inputs that follow the ramp stopped the run with
+# "timestep too small" at tt, and reset is released after them.
+RISE    = 0.25e-6
 RELEASE = 0.4e-6
 
 HELD_FIGURES  = ("analog_ua", "logic_ua", "reference_ua", "analog_max_ua", "logic_max_ua")
@@ -90,10 +93,10 @@ def check_entry(vectors, pd_rise, clock_off, end):
 # ----------------------------------------------------------------------
 
 def static_stimulus(path, vddd):
-    """Inputs of the controller deck in power-down: supply-tracking pd and
-    level_down outputs (every comparator reads low in power-down, so each
+    """Inputs of the controller deck in power-down: pd and the level_down
+    outputs high (every comparator reads low in power-down, so each
     level_down output is high), clock and start low, reset released."""
-    ramp = f"pwl(0 0 200n {vddd})"
+    ramp = f"pwl(0 0 {RISE:.3e} 0 {RISE + 1e-9:.3e} {vddd})"
     lines = ["* Power-down inputs of the controller",
              "Vclk clk 0 0",
              "Vstart start 0 0",

@@ -19,26 +19,27 @@ The blocks and their signals are shown in the following figure.
    +---------------+---------------+        +-----------------------+
    | ladder, 16 rows of 16 rppd    |        | bias: constant gm,    |
    | fine taps by rowsel[r],       |        | vbn for 15 tails,     |
-   | coarse taps by allow          |        | vcm = VDDA/2          |
-   +---------------+---------------+        +-----------+-----------+
-                   | ref1..ref15                        | vbn, vcm
-                   v                                    v
+   | coarse taps by allow          |        | vcm = VDDA/2, off and |
+   +---------------+---------------+        | recharged by pd       |
+                   | ref1..ref15            +-----------+-----------+
+                   v                                    | vbn, vcm
  vin --1k--> +---------------------------------------------------+
              | bank of 15 comparators: S1/S2 to C1, preamp with  |
-             | S3/S3b auto-zero, C2, second stage with S5, third |
-             | stage, level_down to VDDD                         |
+             | S3/S3b auto-zero, C2, second stage with S5 and a  |
+             | power-down hold on x, third stage, level_down     |
              +------------------------+--------------------------+
                    ^ az1 az2 smp cmp  | dn1..dn15
                    |                  v
              +-----+------+     +---------------------------+
-             | phase_gen  |     | lairs_ctrl (SystemVerilog)|---> data[7:0], eoc
-             +-----+------+     | phases, row select,       |<--- clk, rst_n, start
-                   ^            | bubble removal, register  |
-                   | sample     +-------------+-------------+
-             +-----+------------------+       | sample, allow, rowsel[15:0]
-             | 18 level_up (VDDD to   |<------+  through sg13g2_buf_4
+             | phase_gen  |     | lairs_ctrl (SystemVerilog)|---> data[7:0], eoc, rdy
+             +-----+------+     | phases, row select,       |<--- clk, rst_n, start, pd
+                   ^            | bubble removal, register, |
+                   | sample     | power-down and wake count |
+                   |            +-------------+-------------+
+             +-----+------------------+       | sample, allow, rowsel[15:0], pd_a
+             | 19 level_up (VDDD to   |<------+  through sg13g2_buf_4
              | VDDA): sample, allow,  |
-             | rowsel[15:0]           |
+             | rowsel[15:0], pd       |----> pd to bias and the bank
              +------------------------+
 ```
 
@@ -54,6 +55,16 @@ The ladder is drawn with every other row flipped, so an odd row presents
 its taps to the comparators in reverse order, and the controller reverses
 the fine word of an odd row before it counts it.
 
+Between bursts of conversions the converter can be powered down. With pd
+high, or in reset, the controller turns every switch drive off and
+raises pd_a, which turns off the bias core and its start-up branch, holds
+vbn at vssa, opens the vcm divider and holds the second stage's input x
+of every comparator low. Only leakage is then drawn from vdda and vddd.
+The ladder stays across vrefp and vrefn. After the release the bias
+restarts, a self-timed pulse recharges vcm through a divider of a tenth
+of the resistance, and the comparators auto-zero. rdy rises WAKE_CYCLES
+periods later, and a start is accepted only while rdy is high.
+
 ## 2 Ports
 
 The top cell lairs_top has the ports in the following table.
@@ -63,10 +74,12 @@ The top cell lairs_top has the ports in the following table.
 | vin | input | analog | Input, 0 to 1.2 V, from a 1 kOhm source |
 | vrefp, vrefn | input | analog | Ladder top (1.2 V) and bottom (0 V) |
 | clk | input | VDDD | 4 MHz clock |
-| rst_n | input | VDDD | Asynchronous reset, active low; reset and idle hold the sample and auto-zero state |
+| rst_n | input | VDDD | Asynchronous reset, active low; reset holds the power-down state |
 | start | input | VDDD | A rising edge starts one conversion; held high, conversions follow back to back |
+| pd | input | VDDD | Power-down, active high, synchronised to clk; clk may stop three periods after pd rises |
 | d0 to d7 | output | VDDD | Result, updated with eoc |
 | eoc | output | VDDD | High for one clock period when the result is new |
+| rdy | output | VDDD | High when a start is accepted; low in reset, in power-down and for WAKE_CYCLES (12) periods after the later of the reset and power-down releases |
 | vdda, vssa, vddd, vssd | supply | | 3.3 V analog and 1.2 V logic supplies |
 
 ## 3 Results
