@@ -23,7 +23,7 @@ its parameters from block simulations at the same corner), schematic
 (transistors, the comparator included as drawn where so marked), or
 extracted (the comparator and the ladder rows as extracted from their
 layouts, the other blocks on their schematics). Unless stated otherwise, the figures come
-from the clean-clone CI run named in section 9 and give the worst of the
+from the clean-clone CI run named in section 10 and give the worst of the
 corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C)
 and ff_cold (3.6 V, -40 C), with VDDD at 1.2, 1.08, 1.08 and 1.32 V.
 
@@ -38,11 +38,17 @@ Port                        Direction  Domain  Function
 vin                         input      analog  Input, 0 to 1.2 V, driven through 1 kOhm
 vrefp, vrefn                input      analog  Ladder top (1.2 V) and bottom (0 V)
 clk                         input      VDDD    Clock, 4 MHz (6 MHz for 1.5 MS/s)
-rst_n                       input      VDDD    Asynchronous reset, active low
+rst_n                       input      VDDD    Asynchronous reset, active low; reset holds the
+                                                   power-down state
 start                       input      VDDD    A rising edge starts one conversion; held high,
                                                conversions follow back to back
+pd                          input      VDDD    Power-down, active high, synchronised to clk;
+                                                   clk may stop three periods after pd rises
 d0 to d7                    output     VDDD    Result, updated with eoc
 eoc                         output     VDDD    High for one clock period when the result is new
+rdy                         output     VDDD    High when a start is accepted; low in reset, in
+                                                   power-down and for WAKE_CYCLES periods after
+                                                   the later of the two releases
 vdda, vssa, vddd, vssd      supply             Analog (3.3 V) and logic (1.2 V) supplies
 ==========================  =========  ======  ===================================================
 
@@ -73,13 +79,15 @@ the row's orientation.
 start passes two synchroniser flops, so cycle 0 of the first conversion
 begins three clock periods after the period in which start rises. data
 and eoc change on the clock edge after cycle 3, and eoc stays high for one
-period. With start held high, eoc rises every four periods. A start that
-is high when rst_n is released starts a conversion. While a conversion
+period. With start held high, eoc rises every four periods. A start is
+accepted only while rdy is high, and a start seen while rdy is low
+leaves no pending conversion. A start held high through the wake starts
+a conversion on the first edge at which rdy is high. While a conversion
 runs, a start pulse of one period that is sampled only at the clock edge
 ending cycle 0 starts nothing, and one sampled at a later edge of the
 conversion starts the next conversion (logic bench design notes, section
-6). Reset and idle hold the cycle 0 state, so the comparators stay in
-auto-zero.
+6). Idle and the wake hold the cycle 0 state, so the comparators stay in
+auto-zero. Reset holds the power-down state of section 7.
 
 The switching figures of the blocks are given in the following table.
 
@@ -108,11 +116,11 @@ which the model takes from the offset bench at each corner. The
 threshold lies 0.002 mV (ss_cold) to 0.032 mV (ff_cold) below its tap
 (model parameter injection). Measured on the whole converter with inputs
 at known distances from the transitions (``make transitions``, outside
-CI) on the earlier drawing of the comparator, the nominal systematic
-error is at most 0.461 mV at tt, 0.477 mV at
-ss_cold and 0.500 mV at ss_hot and ff_cold. Transitions 128 and 247 come
-early by up to 0.5 mV, and transitions 8 and 72 lie within 0.31 mV of
-their places (sweep design notes, Systematic transition error).
+CI, at commit b56cdd3, with the comparator and the ladder rows extracted
+before the power-down mode), the nominal systematic error is at most
+0.289 mV at tt, 0.275 mV at ss_hot, 0.274 mV at ss_cold and 0.305 mV at
+ff_cold, at transitions 8, 72, 128 and 247 (sweep design notes,
+Systematic transition error).
 
 The transfer curve of the model around mid-scale at the corner of the
 largest INL is shown in the following figure.
@@ -205,7 +213,72 @@ shifters. The controller's power counts only when every one of its 27
 outputs equals that of the d_cosim controller in the middle of every
 clock period (ctrl_match = 1).
 
-7 Area
+7 Power-down
+------------
+
+Between bursts of conversions the converter can be powered down with pd.
+The states of the converter are given in the following table.
+
+==============  ============================================  ==============================================
+State           Controller outputs                            Analog blocks
+==============  ============================================  ==============================================
+Reset           drives off, pd_a high, data 0, eoc and rdy    as in power-down
+                low
+Power-down      drives off, pd_a high, eoc and rdy low, data  bias core and its start-up branch off, vbn at
+                keeps the last complete result                vssa, vcm divider open, x of every comparator
+                                                              held low, S1, S3, S3b and S5 open
+Wake            cycle 0 state for WAKE_CYCLES periods, rdy    bias restarts, vcm recharged by a self-timed
+                low                                           pulse, every comparator auto-zeroes
+Idle            cycle 0 state, rdy high                       auto-zero
+Converting      cycles 0 to 3, rdy high                       section 3
+==============  ============================================  ==============================================
+
+pd passes two synchroniser flops. On the third rising clock edge after
+pd rises, a conversion under way is abandoned, eoc does not rise, data
+keeps the last complete result, every switch drive turns off and pd_a
+rises. The clock may stop after that edge. rst_n puts the controller in
+the power-down state whatever pd is, and with pd high the converter
+stays powered down after the release of rst_n, also with the clock
+stopped. After the later of the rst_n release and the release of pd,
+pd_a falls on the third clock edge and rdy rises WAKE_CYCLES (12)
+periods later. pd raised again during the wake restarts the count after
+its next release. The wake with start held high is shown in the
+following diagram, with edges counted from the period in which pd falls
+(W is WAKE_CYCLES).
+
+::
+
+    edge     0   1   2   3          3+W 4+W 5+W 6+W 7+W 8+W 9+W
+    clk     _|-|_|-|_|-|_|-|_ ... __|-|_|-|_|-|_|-|_|-|_|-|_|-|
+    pd      ---\_____________ ... _____________________________
+    pd_a    -------------\___ ... _____________________________
+    rdy     _________________ ... __/--------------------------
+    start   ----------------- ... -----------------------------
+    sample  _____________/--- ... ----------\__________________
+    eoc     _________________ ... ______________________/---\__
+
+The conversion that starts on edge 4 + W samples the input on edge
+5 + W and ends with eoc on edge 8 + W. The analog wake needs at most
+WAKE_US_WORST us (wake bench, ss_hot), so 12 periods of a 6 MHz clock
+leave a margin of WAKE_MARGIN_WORST, and the first four conversions after
+a power-up held in power-down are right (wake_codes at tt, 6 MHz).
+
+The current in power-down, with the clock stopped and the controller's
+leakage included, is given in the following table. It is read 2 us after
+a start with the second and third stages of every comparator at their
+trip point, and taken as the largest current from 1 us to 3 us of that
+run.
+
+PD_TABLE
+
+The ladder stays across vrefp and vrefn in every state, with no switch
+in its path, so the reference current is the same in reset, power-down,
+wake, idle and conversion: REF_TT uA at tt (pd_current and power
+benches). A switch in the ladder's path would add its resistance times
+this current as offset and gain error. The reference may be turned off
+during power-down, but it must have settled when rdy rises.
+
+8 Area
 ------
 
 The area of each block is given in the following table, from
@@ -247,7 +320,7 @@ flipped top to bottom.
 
 .. image:: ladder_row_layout.png
 
-8 Controller implementation
+9 Controller implementation
 ---------------------------
 
 The controller was placed and routed by the kit's OpenROAD flow at the
@@ -267,7 +340,7 @@ The self-checking logic bench ran 1745 conversions (862 of them in odd
 rows) and 55661 checks against the model with 0 failures, and the Icarus reset test
 counted 0 unknown outputs after reset.
 
-9 Source of the figures
+10 Source of the figures
 -----------------------
 
 The figures come from one clean-clone run of ``.ci/run`` at commit

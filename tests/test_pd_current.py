@@ -87,36 +87,36 @@ def test_short_entry_run_fails():
 
 def current(level, peak_at, peak):
     """Source current (negative when the supply delivers) with a start-up
-    surge at 0.2 us and one peak of its own."""
-    time = np.linspace(0, pd_current.STOP, 3001)
+    surge before the window and one peak of its own."""
+    time = np.linspace(0, pd_current.STOP, 12001)
     drawn = np.full_like(time, level)
-    drawn[np.abs(time - 0.2e-6) < 0.05e-6] = 1e-3
+    drawn[np.abs(time - 0.5 * pd_current.FROM) < 0.05e-6] = 1e-3
     drawn[np.abs(time - peak_at) < 0.01e-6] = peak
-    return {"time": time, "vctrl#branch": -drawn}
+    return {"time": time, "i(vctrl)": -drawn}
 
 
-@pytest.mark.parametrize("peak_at", [1.5e-6, 2.5e-6])
+@pytest.mark.parametrize("peak_at", [pd_current.FROM + 0.5e-6, pd_current.STOP - 0.5e-6])
 def test_window_reads_its_point_and_its_peak(peak_at):
-    read, largest = pd_current.window_current(current(0.2e-6, peak_at, 0.7e-6), "vctrl#branch")
+    read, largest = pd_current.window_current(current(0.2e-6, peak_at, 0.7e-6), "i(vctrl)")
     assert read == pytest.approx(0.2e-6)
     assert largest == pytest.approx(0.7e-6)
 
 
 def test_surge_before_the_window_is_left_out():
-    _, largest = pd_current.window_current(current(0.2e-6, 2.5e-6, 0.3e-6), "vctrl#branch")
+    _, largest = pd_current.window_current(current(0.2e-6, pd_current.STOP - 0.5e-6, 0.3e-6), "i(vctrl)")
     assert largest == pytest.approx(0.3e-6)
 
 
 def test_short_current_run_fails():
-    vectors = current(0.2e-6, 1.5e-6, 0.7e-6)
-    inside = vectors["time"] < 2.5e-6
+    vectors = current(0.2e-6, pd_current.FROM + 0.5e-6, 0.7e-6)
+    inside = vectors["time"] < pd_current.STOP - 0.5e-6
     with pytest.raises(pd_current.EntryError):
-        pd_current.window_current({name: wave[inside] for name, wave in vectors.items()}, "vctrl#branch")
+        pd_current.window_current({name: wave[inside] for name, wave in vectors.items()}, "i(vctrl)")
 
 
 def test_missing_current_fails():
     with pytest.raises(pd_current.codes.SweepError):
-        pd_current.window_current({"time": np.linspace(0, 3e-6, 10)}, "vctrl#branch")
+        pd_current.window_current({"time": np.linspace(0, pd_current.STOP, 10)}, "i(vctrl)")
 
 
 # ----------------------------------------------------------------------
@@ -124,7 +124,7 @@ def test_missing_current_fails():
 # ----------------------------------------------------------------------
 
 def controller(awake=False):
-    time = np.linspace(0, pd_current.STOP, 301)
+    time = np.linspace(0, pd_current.STOP, 1201)
     vectors = {"time": time, "pd_a_c": np.full_like(time, 0.0 if awake else VDDD)}
     for name in ["sample_c", "allow_c", "rdy", "eoc"] + [f"rowsel{k}_c" for k in range(16)]:
         vectors[name] = np.full_like(time, VDDD if awake and name in ("sample_c", "allow_c") else 0.0)
@@ -146,3 +146,4 @@ def test_static_stimulus_drives_every_input(tmp_path):
     pd_current.static_stimulus(path, VDDD)
     nodes = [line.split()[1] for line in path.read_text().splitlines() if line.startswith("V")]
     assert nodes == ["clk", "start", "rst_n", "pd"] + [f"dn{k}" for k in range(1, 16)]
+

@@ -99,8 +99,8 @@ ctrl_mismatches    output samples that disagree or are undecided
 ctrl_match         1 if ctrl_mismatches is 0, the row ctrl_match
 =================  =========================================================
 
-The check samples all 27 outputs of both controllers (sample, allow,
-rowsel0 to rowsel15, data0 to data7 and eoc) in the middle of every clock
+The check samples all 29 outputs of both controllers (sample, allow,
+pd_a, rowsel0 to rowsel15, data0 to data7, eoc and rdy) in the middle of every clock
 period of the window, half way between rising edges of the converter
 deck's clock. A sample disagrees when the two levels lie on different
 sides of VDDD/2, and it is undecided when either level lies within VDDD/6
@@ -274,3 +274,36 @@ The last single deck gave a total of 2.24 mW (analog 1.98 mW, reference
 ctrl_match 1 at tt. Its controller figure includes the 1 fF on every
 node, which the controller deck with cshunt above puts at about 13 % of
 the controller's power.
+
+7 Power-down mode
+-----------------
+
+With the power-down mode the controller gained pd, rdy and pd_a, and the
+converter deck starts its first conversion one period after rdy, so the
+window opens WAKE_CYCLES + 6 periods after the start of the run. pd is
+replayed into the controller deck with the other inputs, and pd_a and
+rdy are compared with the rest. The mapped controller grew from 200 to
+230 cells, with and2, and3, and4, nor3 and or3 cells that the bench's
+cell list now names.
+
+The first run of the controller deck on the new netlist at tt stopped
+with "timestep too small" at 6.62 us, at the inverted output of the
+synchronised pd flop (xctrl.n53). Copies of that run folder were run
+with each of the settings in the following table.
+
+======================================  ==================================
+Setting                                 Result
+======================================  ==================================
+cshunt 0.1 fF (the deck as it was)      stopped at 6.62 us
+cshunt 0.1 fF, rshunt 1 TOhm            stopped at 9.13 us
+cshunt 0.1 fF, steps of up to 10 ns     stopped at 5.87 us
+cshunt 0.1 fF, trap                     stopped at 3.87 us
+cshunt 0.1 fF, no uic                   stopped at 6.62 us
+cshunt 1 fF                             ran through, controller 10.8 uW
+======================================  ==================================
+
+The deck now puts 1 fF on every node. The earlier notes put that
+capacitance at about 13 % of the controller's power. The deck also
+starts from its operating point in place of uic, which is the zero state
+under the power bench's ramped supplies and gave the same stop as uic,
+so that the power-down bench can run it on steady supplies.

@@ -583,6 +583,31 @@ transition 247 a fine decision after a saturated coarse step (comparator
 in this work. These runs predate the mirrored odd rows. Tap 247 now sits
 under comparator 9, and the brackets have not been simulated again.
 
+The bench was run again at commit b56cdd3, on the comparator as drawn
+now, with the mirrored odd rows and every ladder row extracted, by
+``make transitions`` in a clone of that commit (``signoff sim
+signoff/lairs.toml transitions --corner tt,ss_hot,ss_cold,ff_cold --out
+build/transitions -j 4``). The four runs took 28.5 minutes of wall time
+together on a machine running about six simulations. Every one of the 24
+judged codes was right at every corner, and every transition was
+bracketed. The brackets, in mV, are given in the following table.
+
+=========  =================  =================  =================  =================  ==============
+Corner     transition 8       transition 72      transition 128     transition 247     error_bound_mv
+=========  =================  =================  =================  =================  ==============
+tt         -0.289 to +0.211   -0.268 to +0.232   -0.250 to +0.250   -0.211 to +0.289   0.289
+ss_hot     -0.275 to +0.225   -0.262 to +0.238   -0.250 to +0.250   -0.225 to +0.275   0.275
+ss_cold    -0.274 to +0.226   -0.261 to +0.239   -0.250 to +0.250   -0.227 to +0.273   0.274
+ff_cold    -0.305 to +0.195   -0.276 to +0.224   -0.250 to +0.250   -0.196 to +0.304   0.305
+=========  =================  =================  =================  =================  ==============
+
+A nominal systematic transition error under 0.5 mV is now shown at
+every corner, at most 0.305 mV (ff_cold). Transitions 128 and 247 no
+longer come early. Tap 247 now sits under comparator 9 in the mirrored
+row 15. That commit predates the power-down mode, whose hold device adds
+0.24 fF to x of each comparator (layout notes). The bench was not run
+again after it.
+
 Mismatch on the whole converter
 -------------------------------
 

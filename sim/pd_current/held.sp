@@ -15,26 +15,26 @@
 
 .param tedge = 1n
 .param vref  = 1.2
-.param trst  = 100n
-.param tread = 2u
-.param tfrom = 1u
-.param tstop = 3u
+.param trst  = 300n
+.param tread = 10u
+.param tfrom = 8u
+.param tstop = 12u
+.param tramp = 200n
 
-* The second and third stages draw most at their trip point, about half
-* of VDDA.
-.param vtrip = 'vdd/2'
 
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
 
-* Steady supplies. Reset is released with pd high and the clock stopped,
-* so the controller stays in power-down.
-Vdda   vdda   0  {vdd}
+* The supplies ramp up from zero with reset held and pd high, so the
+* whole converter powers up in power-down, as after a long power-down
+* with no state of its own. Reset is then released with the clock
+* stopped, so the controller stays in power-down.
+Vdda   vdda   0  pwl(0 0 {tramp} {vdd})
 Vssa   vssa   0  0
-Vddd   vddd   0  {vddd}
+Vddd   vddd   0  pwl(0 0 {tramp} {vddd})
 Vssd   vssd   0  0
-Vrefp  refp   0  {vref}
+Vrefp  refp   0  pwl(0 0 {tramp} {vref})
 Vrefn  refn   0  0
 Rrefp  refp   vrefp  1
 Rrefn  refn   vrefn  1
@@ -64,37 +64,13 @@ Cd7    d7   0  10f
 Ceoc   eoc  0  10f
 Crdy   rdy  0  10f
 
-* Every comparator starts with its second and third stages at the trip
-* point, the worst state that leakage can leave them in. The pd line, vcm
-* and the bias lines start in their power-down state. vcm at 0 V matters,
-* because its decoupling goes to vdda and would draw microamps from vdda
-* while vcm discharged. Every other node starts at zero and settles
-* within the first microsecond.
-.ic v(xadc.xcore.pd)={vdd} v(xadc.xcore.vcm)=0 v(xadc.xcore.vbn)=0 v(xadc.xcore.xbias.vbp)={vdd}
-+    v(xadc.xcore.xbank.xcmp1.x)={vtrip} v(xadc.xcore.xbank.xcmp1.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp2.x)={vtrip} v(xadc.xcore.xbank.xcmp2.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp3.x)={vtrip} v(xadc.xcore.xbank.xcmp3.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp4.x)={vtrip} v(xadc.xcore.xbank.xcmp4.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp5.x)={vtrip} v(xadc.xcore.xbank.xcmp5.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp6.x)={vtrip} v(xadc.xcore.xbank.xcmp6.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp7.x)={vtrip} v(xadc.xcore.xbank.xcmp7.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp8.x)={vtrip} v(xadc.xcore.xbank.xcmp8.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp9.x)={vtrip} v(xadc.xcore.xbank.xcmp9.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp10.x)={vtrip} v(xadc.xcore.xbank.xcmp10.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp11.x)={vtrip} v(xadc.xcore.xbank.xcmp11.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp12.x)={vtrip} v(xadc.xcore.xbank.xcmp12.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp13.x)={vtrip} v(xadc.xcore.xbank.xcmp13.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp14.x)={vtrip} v(xadc.xcore.xbank.xcmp14.y)={vtrip}
-+    v(xadc.xcore.xbank.xcmp15.x)={vtrip} v(xadc.xcore.xbank.xcmp15.y)={vtrip}
-
 * ----------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------
 
 .options klu method=gear
 .tran 10n {tstop} 0 50n uic
-.save vdda#branch vddd#branch vrefp#branch v(xadc.pd_a_d) v(xadc.xcore.pd)
-+     v(xadc.xcore.xbank.xcmp1.x) v(xadc.xcore.xbank.xcmp8.x) v(xadc.xcore.xbank.xcmp15.x)
+.save vdda#branch vddd#branch vrefp#branch
 
 .meas tran i_vdda_read  find i(vdda)  at=tread
 .meas tran i_vddd_read  find i(vddd)  at=tread

@@ -8,8 +8,10 @@
 * Parameters
 * ----------------------------------------------------------------------
 
-* power.py adds tbegin and tend, the window of the converter deck.
-.param tramp = 200n
+* power.py adds tbegin and tend, the window of the converter deck. The
+* power-down bench sets vstart to VDDD for steady supplies.
+.param tramp  = 200n
+.param vstart = 0
 
 * ----------------------------------------------------------------------
 * Sources
@@ -17,8 +19,8 @@
 
 * Supplies of the controller and of its loads apart, so that only the
 * controller's own current is counted here.
-Vctrl  vddd_ctrl  0  pwl(0 0 {tramp} {vddd})
-Vload  vddd_load  0  pwl(0 0 {tramp} {vddd})
+Vctrl  vddd_ctrl  0  pwl(0 {vstart} {tramp} {vddd})
+Vload  vddd_load  0  pwl(0 {vstart} {tramp} {vddd})
 Vssd   vssd       0  0
 
 * Clock, reset, start, pd and the 15 level_down outputs of the converter
@@ -101,9 +103,12 @@ Crdy   rdy  0  10f
 * (3e-4 on one of two input sets) and a looser chgtol each stopped a run
 * with "timestep too small" at a clock edge or near the supply ramp. The
 * controller of the mirrored ladder stopped so at a stacked node of a
-* mux2 until 0.1 fF was put on every node (cshunt).
-.options klu method=gear reltol=1e-4 cshunt=1e-16
-.tran 10n {tend} 0 50n uic
+* mux2 until 0.1 fF was put on every node (cshunt). The run starts from
+* its operating point, which is all zero under the ramped supplies of
+* the power bench, and the reset state under the steady supplies of the
+* power-down bench.
+.options klu method=gear reltol=1e-4 cshunt=1e-15
+.tran 10n {tend} 0 50n
 .save vctrl#branch
 +     v(sample_c) v(allow_c)
 +     v(rowsel0_c)  v(rowsel1_c)  v(rowsel2_c)  v(rowsel3_c)
