@@ -144,7 +144,7 @@ sweep-mismatch: all
 	    --out $(BUILD)/sweep-mismatch -j $(JOBS)
 
 crossings: all
-	signoff sim sim/crossings/crossings.toml startup phases shifter ladder offset noise stability delay \
+	signoff sim sim/crossings/crossings.toml startup wake phases shifter ladder offset noise stability delay \
 	    --corner ff_hot_low,ss_cold_high --samples 2 --out $(BUILD)/crossings -j $(JOBS)
 	signoff sim sim/crossings/crossings.toml phases shifter \
 	    --corner sf_typ,fs_typ --out $(BUILD)/crossings-skew -j $(JOBS)

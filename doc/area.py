@@ -20,10 +20,10 @@ COUNTS = {
     "comparator":   15,
     "bias":         1,
     "phase_gen":    1,
-    "level_up":     18,
+    "level_up":     19,
     "level_down":   15,
 }
-BUFFERS = 18
+BUFFERS = 19
 
 # Footprint rules in um, from the kit's hv device spacing
 MOS_END   = 1.0

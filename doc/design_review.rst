@@ -360,7 +360,11 @@ circuit does, and are listed in the following table.
        and as its largest value over the run.
      - pd_current_tt and pd_current, and fault_pd_clamp, which removes
        the hold from the schematic and the layout and must fail
-       pd_current.
+       pd_current. ngspice could not hold x at the trip point from the
+       start of a run (four attempts in the power-down notes), so the
+       held run powers the converter up in power-down and reads it from
+       8 to 12 us. The faulted copy read 24.6 to 256.6 uA there at the
+       four corners.
    * - DR-32
      - high
      - In the first draft a reset drove the auto-zero state whatever pd

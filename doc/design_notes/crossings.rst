@@ -52,3 +52,21 @@ comparator's extracted netlist (``signoff sim sim/crossings/crossings.toml
 offset noise stability --corner ff_hot_low,ss_cold_high --samples 2``).
 The stability bench carries its own copy of the comparator's schematic.
 The delay bench was not run at the crossings.
+
+The power-down mode added the wake bench, and bias gained its
+power-down devices and the fast recharge of vcm. Both were run at the
+two crossings with ``signoff sim sim/crossings/crossings.toml wake
+startup --corner ff_hot_low,ss_cold_high``, with the comparator
+extracted and bias on its schematic. The results are given in the
+following table.
+
+=====================  ==================  ==============  ==============
+Block, bench           Figure              ff_hot_low      ss_cold_high
+=====================  ==================  ==============  ==============
+bias, wake             wake_us             0.493           0.213
+bias, wake             wake_margin         4.06            9.41
+bias, startup          settle_us           1.69            1.21
+=====================  ==================  ==============  ==============
+
+The recharge pulse lasted 1.01 us at ff_hot_low and 0.76 us at
+ss_cold_high, within the 2 us wake count at 6 MHz.

@@ -200,26 +200,38 @@ The project's own tests run with the following command.
 
 `signoff/pending` is empty. The layout notes list the misses of the
 layout budgets, which no row of the sign-off judges. In the comparator, x
-carries 6.0 fF against 5 fF, most of it C2's own bottom plate, and the
-nominal signed offset of the extracted comparator differs from the
-schematic's by 0.051 mV at tt and 0.082 mV at ff_cold against 0.05 mV,
-which the load on po sets. In the ladder, a link between rows is about
+carries 6.21 fF against 5 fF, most of it C2's own bottom plate, and
+within the 6.5 fF that the power-down hold may bring it to. The nominal
+signed offset of the extracted comparator differs from the schematic's
+by 0.071 mV at tt, 0.059 mV at ss_cold and 0.110 mV at ff_cold against
+0.05 mV. The load on po and the hold's pd line between az2_n and x set
+it (comparator notes). In the ladder, a link between rows is about
 80 mOhm against 22 mOhm, which the ladder layout notes show out of reach
 with 15 um heads contacted on Metal1. It adds 0.0036 LSB of DNL at each
-row boundary. The nominal systematic transition error is shown under
-0.5 mV at tt and ss_cold only, on the earlier drawing of the comparator
-(sweep notes, Systematic transition error).
+row boundary.
+
+The power-down current is read after a power-up held in power-down, not
+from a start with every comparator's second stage at its trip point as
+the plan asks. ngspice could not hold that state from the start of a run
+in four attempts (power-down notes). The bench still catches a missing
+hold on x at every corner.
 
 The sweep's start-up from zero supply stops with "timestep too small"
 under gear at ss_cold and under trap at ff_cold, so the sweep runs with
 trap at ss_cold and with gear elsewhere (sweep notes, The start-up
-stops). The power
-bench's controller deck needs 0.1 fF on every node to run through (power
-notes). Both stops moved with the settings rather than with the circuit.
+stops). The power bench's controller deck needs 1 fF on every node to
+run through, and the power-down bench runs it on steady supplies, since
+a ramped supply stopped it at one corner or another (power and
+power-down notes). These stops moved with the settings rather than with
+the circuit.
 
 The longer runs outside CI are `make transitions`, `make sweep-mismatch`
-and `make crossings`. Their figures are in the sweep and crossing design
-notes, from the earlier drawings of the comparator and of the ladder.
+and `make crossings`. `make transitions` was run at commit b56cdd3, on
+the present drawings and before the power-down mode, and shows a nominal
+systematic transition error of at most 0.305 mV at every corner (sweep
+notes, Systematic transition error). The figures of the other two are
+in the sweep and crossing design notes, from the earlier drawings of the
+comparator and of the ladder.
 
 ## 6 Layout of the repository
 
