@@ -209,7 +209,7 @@ Total                                       2.226 mW
 ==========================================  ==========
 
 The VDDA figure holds the comparators, bias, phase_gen and the level
-shifters. The controller's power counts only when every one of its 27
+shifters. The controller's power counts only when every one of its 29
 outputs equals that of the d_cosim controller in the middle of every
 clock period (ctrl_match = 1).
 

@@ -4,8 +4,9 @@
 
 # Generates doc/transfer.png, doc/linearity.png, doc/spectrum.png and
 # doc/offset.png from the figures of a whole `signoff run` of
-# signoff/lairs.toml. Run from the project's root:
-#   python3 doc/plot_model.py build/signoff/lairs
+# signoff/lairs.toml, each marked with the name of that run. Run from the
+# project's root:
+#   python3 doc/plot_model.py build/signoff/lairs 'CI run of COMMIT'
 
 import csv
 import glob
@@ -44,14 +45,16 @@ def corner_figures(run):
     return found
 
 
-def save(figure, name):
-    figure.tight_layout()
+def save(figure, name, label):
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.99, 0.01, label, ha="right", va="bottom", fontsize=6, color="0.4")
     figure.savefig(os.path.join("doc", name), dpi=DPI)
     plt.close(figure)
 
 
 def main(argv):
     run = argv[1] if len(argv) > 1 else "build/signoff/lairs"
+    label = argv[2] if len(argv) > 2 else f"run in {run}"
     figures = corner_figures(run)
     worst = max(figures, key=lambda corner: figures[corner]["inl_p95_lsb"])
     values = figures[worst]
@@ -86,7 +89,7 @@ def main(argv):
     axes.set_ylabel("code")
     axes.set_title(f"Transfer curve at {worst} (model)")
     axes.legend()
-    save(figure, "transfer.png")
+    save(figure, "transfer.png", label)
 
     # INL and DNL
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
@@ -99,7 +102,7 @@ def main(argv):
     top.set_title(f"Histogram INL and DNL at {worst}, first draw (model); "
                   f"p95 of 1,000 draws {values['inl_p95_lsb']:.2f} and {values['dnl_p95_lsb']:.2f} LSB",
                   fontsize=8)
-    save(figure, "linearity.png")
+    save(figure, "linearity.png", label)
 
     # Spectrum
     figure, axes = plt.subplots(figsize=SIZE)
@@ -108,7 +111,7 @@ def main(argv):
     axes.set_ylabel("amplitude (dBFS)")
     axes.set_ylim(-130, 5)
     axes.set_title(f"Near-Nyquist sine at {worst}, first draw (model): SNDR {fit.sndr_db:.1f} dB", fontsize=9)
-    save(figure, "spectrum.png")
+    save(figure, "spectrum.png", label)
 
     # Offset over the seeds
     with open(os.path.join(run, "spec", "values.csv")) as handle:
@@ -123,7 +126,7 @@ def main(argv):
     axes.set_ylabel("seeds")
     axes.set_title("Comparator offset, 20 seeds at each corner (extracted)", fontsize=9)
     axes.legend()
-    save(figure, "offset.png")
+    save(figure, "offset.png", label)
 
     print(f"worst corner {worst}, first draw: INL {result.inl_peak:.3f}, DNL {result.dnl_peak:.3f} LSB, "
           f"SNDR {fit.sndr_db:.2f} dB")

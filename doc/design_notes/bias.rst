@@ -109,7 +109,9 @@ The wake bench (sim/wake/wake.sp) runs bias and one comparator held in
 auto-zero, with the bank's load on vbn and vcm, on steady supplies. It
 starts with uic from the state that a long power-down leaves (vcm, vbn,
 ginv, gnon and x at vssa, vbp at VDDA), holds pd high for 0.5 us, and
-releases it with a 5 ns edge. wake_us runs from the middle of that edge
+releases it with a 5 ns edge into the level_up that drives pd, with the
+100 fF of the line along the bank. wake_us runs from the middle of that
+edge
 until vbn, vcm, ginv and x are within 1 % of the final values of a copy
 that stays awake. The results are given in the following table.
 

@@ -74,7 +74,7 @@ Register        Bits                                  Function
 wake_meta       1                                     first synchroniser flop, holds the inverse of pd
 wake_sync       1                                     second synchroniser flop, 0 reads as pd high
 awake           1                                     loads wake_sync; pd_a is its inverse
-wake_count      $clog2(WAKE_CYCLES + 2), 5 at 18      periods of the wake, cleared while wake_sync is 0
+wake_count      $clog2(WAKE_CYCLES + 2), 4 at 12      periods of the wake, cleared while wake_sync is 0
 rdy             1                                     rises the edge after wake_count reaches WAKE_CYCLES
 ==============  ====================================  ===============================================
 

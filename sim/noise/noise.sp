@@ -26,8 +26,10 @@
 .csparam fhighc = 'fhigh'
 .csparam kboltz = 'boltz'
 
-* KLU breaks .noise
-.options sparse
+* KLU breaks .noise. The fast vcm divider of bias floats between its
+* open switches in normal operation, and at ss_cold the operating point
+* failed without a path of 1e15 Ohm from every node to ground.
+.options sparse rshunt=1e15
 
 * ----------------------------------------------------------------------
 * Sources
