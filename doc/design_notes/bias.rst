@@ -218,3 +218,17 @@ start and 0.86 V at the release. With uic, every node that .ic does not
 name starts at 0 V, the supplies included, so C1 started without charge
 and vcm followed VDDA up through it at the first step. The deck now sets
 the supplies by .ic as well, and vcm stays at vssa until the release.
+
+The fast divider floats in normal operation
+-------------------------------------------
+
+Outside the recharge pulse M13, M14 and M15 are all off, so R4, R5 and
+their three nodes form an island that only leakage ties down. The first
+clean-clone run with the power-down mode (commit 6630c1e) lost the
+operating point of the noise deck at ss_cold, inside the model bench:
+gmin and source stepping failed, and the deck printed 124.6 mV of noise.
+The same deck read 0.177 to 0.200 mV at 125 C, where leakage is higher.
+The noise deck now puts 1e15 Ohm from every node to ground (rshunt), as
+the offset deck already did, and the model bench read 0.138 mV at
+ss_cold with it (``signoff sim signoff/lairs.toml model --corner
+ss_cold``). The resistance adds no noise that the estimate can see.
