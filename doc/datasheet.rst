@@ -96,8 +96,8 @@ Figure                                                      Limit       Value   
 ==========================================================  ==========  ============  ==================
 Least gap between successive switch edges (phases)          2 ns min    2.55 ns       schematic
 Largest gap between successive switch edges (phases)        8 ns max    6.10 ns       schematic
-Least slack from the last comparator edge to its capture    50 ns min   174.9 ns      extracted
-1 mV decided after coarse saturation (delay)                120 ns max  84.6 ns       extracted
+Least slack from the last comparator edge to its capture    50 ns min   176.3 ns      extracted
+1 mV decided after coarse saturation (delay)                120 ns max  84.5 ns       extracted
 Reference line within 0.1 LSB after a row switch (ladder)   35 ns max   30.5 ns       extracted
 ==========================================================  ==========  ============  ==================
 
@@ -144,10 +144,10 @@ Model against transistor codes at the same points           1 LSB max       0 LS
 INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.120 LSB       model
 DNL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.094 LSB       model
 SNDR, near-Nyquist sine, reached by 95 % of the draws       45 dB min       49.7 dB         model
-Comparator offset after auto-zero, 20 seeds, untrimmed      1.2 mV max      0.19 mV         extracted
+Comparator offset after auto-zero, 20 seeds, untrimmed      1.2 mV max      0.15 mV         extracted
 Comparator input-referred noise at 125 C                    0.5 mV max      0.20 mV         extracted, estimate
 Phase margin of the auto-zero loops                         60 deg min      74.9 deg        schematic
-Start-up, self-biased nodes within 1 % after supply ramp    10 us max       2.49 us         schematic
+Start-up, self-biased nodes within 1 % after supply ramp    10 us max       2.53 us         extracted
 ==========================================================  ==============  ==============  ====================
 
 The noise is an estimate, because ngspice has no periodic noise analysis.
@@ -201,11 +201,11 @@ its load.
 ==========================================  ==========
 Part                                        Power
 ==========================================  ==========
-Every VDDA block                            1.960 mW
+Every VDDA block                            1.961 mW
 Ladder, from the reference                  0.257 mW
-Controller (VDDD)                           0.0083 mW
+Controller (VDDD)                           0.0108 mW
 Switch buffers and level_down (VDDD)        0.0006 mW
-Total                                       2.226 mW
+Total                                       2.229 mW
 ==========================================  ==========
 
 The VDDA figure holds the comparators, bias, phase_gen and the level
@@ -259,22 +259,36 @@ following diagram, with edges counted from the period in which pd falls
 
 The conversion that starts on edge 4 + W samples the input on edge
 5 + W and ends with eoc on edge 8 + W. The analog wake needs at most
-WAKE_US_WORST us (wake bench, ss_hot), so 12 periods of a 6 MHz clock
-leave a margin of WAKE_MARGIN_WORST, and the first four conversions after
+0.54 us (wake bench, ss_hot, from 0.19 us at ff_cold), so 12 periods of
+a 6 MHz clock leave a margin of 3.7, and the first four conversions after
 a power-up held in power-down are right (wake_codes at tt, 6 MHz).
 
 The current in power-down, with the clock stopped and the controller's
-leakage included, is given in the following table. It is read 2 us after
-a start with the second and third stages of every comparator at their
-trip point, and taken as the largest current from 1 us to 3 us of that
-run.
+leakage included, is given in the following table. It is read after a
+power-up held in power-down, once vcm has discharged, as the largest
+current from 8 to 12 us of that run (power-down notes).
 
-PD_TABLE
+==========  ===========  ===========  ===========  ===============  ==============
+Corner      Total (uA)   VDDA (uA)    VDDD (uA)    Controller (uA)  Limit (uA)
+==========  ===========  ===========  ===========  ===============  ==============
+tt          0.050        0.007        0.006        0.035            1
+ss_hot      0.232        0.015        0.035        0.179            10
+ss_cold     0.009        0.005        0.000        0.002            10
+ff_cold     0.088        0.005        0.010        0.072            10
+==========  ===========  ===========  ===========  ===============  ==============
+
+The total is the sum of the largest currents of the window, and the
+other columns are read at 10 us. VDDD feeds the 19 switch buffers and
+the 15 level_down cells, and the controller column gives the leakage of
+the controller's standard cells, which is most of the total. The
+comparator and the ladder rows are extracted, and the other blocks are
+on their schematics.
 
 The ladder stays across vrefp and vrefn in every state, with no switch
 in its path, so the reference current is the same in reset, power-down,
-wake, idle and conversion: REF_TT uA at tt (pd_current and power
-benches). A switch in the ladder's path would add its resistance times
+wake, idle and conversion: 213 uA at tt, 197 uA at ss_hot and ss_cold
+and 230 uA at ff_cold (pd_current bench), and 214 uA at tt while
+converting (power bench). A switch in the ladder's path would add its resistance times
 this current as offset and gain error. The reference may be turned off
 during power-down, but it must have settled when rdy rises.
 
@@ -296,14 +310,20 @@ Block           Count  Each (um2)   Total (um2)   Source
 ==============  =====  ===========  ============  =============================================
 comparator      15     2142         32133         extracted layout
 ladder          1      26181        26181         extracted layout, 16 rows and 2 dummy rows
-level_up        18     292          5248          estimate, transistors x 2.63 plus passives
-bias            1      5069         5069          estimate, transistors x 2.63 plus passives
-lairs_ctrl      1      4705         4705          OpenROAD flow, standard cells
-phase_gen       1      2346         2346          estimate, transistors x 2.63 plus passives
-level_down      15     56           836           estimate, transistors x 2.63 plus passives
-sg13g2_buf_4    18     15           261           Liberty area
-Total                               76779
+bias            1      7355         7355          estimate, transistors x 2.60 plus passives
+level_up        19     288          5475          estimate, transistors x 2.60 plus passives
+lairs_ctrl      1      5264         5264          OpenROAD flow, standard cells
+phase_gen       1      2319         2319          estimate, transistors x 2.60 plus passives
+level_down      15     55           826           estimate, transistors x 2.60 plus passives
+sg13g2_buf_4    19     15           276           Liberty area
+Total                               79828
 ==============  =====  ===========  ============  =============================================
+
+The power-down mode added the 19th level shifter and its buffer, the
+hold on x in each comparator, which left the comparator's area as it
+was, and the power-down devices and the recharge of vcm in bias, whose
+1 pF timing capacitor and ten-fold fast divider raise its estimate from
+5069 to 7355 um2.
 
 The factor comes from a comparator drawn as fixed placements and local
 straps. A block whose devices are more spread out, or that needs long
@@ -332,25 +352,25 @@ Figure                          Limit       Value
 ==============================  ==========  ==========
 Router violations               0           0
 Worst setup slack, slow, fast   0 ns min    129.2 ns
-Worst hold slack, slow, fast    0 ns min    0.113 ns
-Standard-cell area                          4705 um2
+Worst hold slack, slow, fast    0 ns min    0.115 ns
+Standard-cell area                          5264 um2
 ==============================  ==========  ==========
 
 The self-checking logic bench ran 1745 conversions (862 of them in odd
-rows) and 55661 checks against the model with 0 failures, and the Icarus reset test
-counted 0 unknown outputs after reset.
+rows) and 100225 checks against the model, with the directed cases of
+the power-down mode, and 0 failed. The Icarus reset test counted 0
+unknown outputs and 0 unknown register bits, both with pd low and with
+pd high, and 4 right conversions after each release.
 
 10 Source of the figures
------------------------
+------------------------
 
 The figures come from one clean-clone run of ``.ci/run`` at commit
-73438e2 on 2026-12-25, which ran ``signoff run`` on
-signoff/comparator.toml, signoff/ladder.toml, signoff/ladder_row.toml and
-signoff/lairs.toml (each SIGNOFF PASS). The model's corner table comes from the
-model bench of that run. The plots were drawn from the earlier run at
-commit 7b15e00, before the ladder was drawn, and were not drawn again,
-because matplotlib is not installed here. The layout figures were drawn
-from the committed scripts. The systematic error of section 4 comes from
-``make transitions`` on the earlier drawings of the comparator and of the
-ladder, outside CI, and the start pulse
+CI_COMMIT on 2026-12-25, which ran ``signoff run`` on signoff/lairs.toml
+and then on signoff/comparator.toml, signoff/ladder.toml and
+signoff/ladder_row.toml (each SIGNOFF PASS). The model's corner table
+and the plots come from the model bench and the offset rows of that
+run, and each plot names it. The layout figures were drawn from the
+committed scripts. The systematic error of section 4 comes from ``make
+transitions`` at commit b56cdd3, outside CI, and the start pulse
 behaviour of section 3 from the logic notes.

@@ -315,7 +315,10 @@ Bubble filter fault           305       0
 
 The clean run made 106364 checks in the Verilator bench with
 WAKE_CYCLES = 18, and four right conversions in each run of the reset
-test. The fault is caught by the lone zeros and the transition patterns
+test. WAKE_CYCLES was then set to 12 periods from the wake
+bench (bias notes). With it the logic bench of the clean-clone run of
+commit 6630c1e made 100225 checks with 0 failures and 0 unknown
+outputs. The fault is caught by the lone zeros and the transition patterns
 of the directed words in both steps and in both rows, and by the noisy
 group in the fine step. Its patch was made again on the present RTL,
 where the filter sits 41 lines lower.

@@ -85,17 +85,18 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-73438e2 on 2026-12-25, which ran `signoff run` on
-`signoff/comparator.toml`, `signoff/ladder.toml`,
-`signoff/ladder_row.toml` and `signoff/lairs.toml`. The run took 60
-minutes of wall time on 8 cores. Every analog block is on transistors.
-The comparator and the ladder rows are the netlists extracted from their
-layouts (marked extracted), and the other blocks are on their
-schematics. Rows marked model come from the behavioural model, whose
-parameters the same run simulated at each corner. The four
-configurations ended all four with SIGNOFF PASS. A figure at four corners gives the worst
-of tt, ss_hot, ss_cold and ff_cold, and the margin is its distance from
-the limit. The rows and their limits are given in the following table.
+CI_COMMIT on 2026-12-25, which ran `signoff run` on
+`signoff/lairs.toml` and then on `signoff/comparator.toml`,
+`signoff/ladder.toml` and `signoff/ladder_row.toml` side by side. The
+run took CI_MINUTES minutes of wall time on 8 cores. Every analog block
+is on transistors. The comparator and the ladder rows are the netlists
+extracted from their layouts (marked extracted), and the other blocks
+are on their schematics. Rows marked model come from the behavioural
+model, whose parameters the same run simulated at each corner. The four
+configurations ended all four with SIGNOFF PASS. A figure at four
+corners gives the worst of tt, ss_hot, ss_cold and ff_cold, and the
+margin is its distance from the limit. The rows and their limits are
+given in the following table.
 
 | Row | Figure | Limit | Corners | Result | Margin |
 |---|---|---|---|---|---|
@@ -103,78 +104,82 @@ the limit. The rows and their limits are given in the following table.
 | code_error | sweep.code_error_lsb | at most 1 LSB | four | 0 LSB at every corner, extracted | 1 LSB |
 | fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted | printed only |
 | model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | 0 LSB at every corner, model against extracted | 1 LSB |
-| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 174.9 ns at ss_hot, extracted (6 MHz: 93.6 ns at ss_hot) | 124.9 ns |
-| inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.120 LSB at ss_hot, model | 0.380 LSB |
-| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.094 LSB at ff_cold, model | 0.406 LSB |
-| sndr | model.sndr_db | at least 45 dB | four | 49.7 dB at ss_hot, model | 4.7 dB |
-| offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.143 mV at ff_cold, extracted (comparator configuration 0.191 mV) | 1.06 mV |
-| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.201 mV at ff_cold, extracted, estimate from .noise | 0.30 mV (stretch 0.10 mV) |
+| capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 176.3 ns at ss_hot, extracted (6 MHz: 94.5 ns at ss_hot) | 126.3 ns |
+| inl | model.inl_p95_lsb | at most 0.5 LSB | four | INL_ROW | INL_MARGIN |
+| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | DNL_ROW | DNL_MARGIN |
+| sndr | model.sndr_db | at least 45 dB | four | SNDR_ROW | SNDR_MARGIN |
+| offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.145 mV at ff_cold, extracted (comparator configuration 0.114 mV) | 1.06 mV |
+| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | NOISE_ROW | NOISE_MARGIN |
 | stability | stability.phase_margin_deg | at least 60 deg | four | 74.9 deg at ff_cold, schematic copy of the comparator | 14.9 deg |
 | probe_known_answer | probe.probe_error_deg | at most 1 deg | tt | 0.001 deg | 1.0 deg |
-| startup | startup.settle_us | at most 10 us | four | 2.49 us at ss_cold | 7.5 us |
+| startup | startup.settle_us | at most 10 us | four | 2.53 us at ss_cold, comparator extracted | 7.5 us |
 | shifter_high_vdda | shifter.shifter_ok at VDDA 3.6 V, VDDD 1.08 V | 1 | ss, -40 and 125 C | 1 | met |
 | phase_gap_min, phase_gap_max | phases.gap_min_ns, gap_max_ns | 2 to 8 ns | four | 2.55 ns at ff_cold, 6.10 ns at ss_hot | 0.55 ns, 1.90 ns |
 | phase_overlap | phases.overlap_ok | 1 | four | 1 | met |
-| recovery | delay.recovery_ns | at most 120 ns | four | 84.6 ns at ss_hot (57.0 ns at best), extracted | 35.4 ns |
-| power | power.total_mw | at most 3.8 mW | tt | 2.23 mW (analog 1.96, reference 0.257, controller 0.0083, drivers 0.0006), extracted | 1.57 mW |
-| ctrl_match | power.ctrl_match | 1 | tt | 1, all 27 controller outputs agree in all 16 clock periods | met |
+| recovery | delay.recovery_ns | at most 120 ns | four | 84.5 ns at ss_hot (56.7 ns at best), extracted | 35.5 ns |
+| power | power.total_mw | at most 3.8 mW | tt | 2.23 mW (analog 1.96, reference 0.257, controller 0.0108, drivers 0.0006), extracted | 1.57 mW |
+| ctrl_match | power.ctrl_match | 1 | tt | 1, all 29 controller outputs agree in all 16 clock periods | met |
 | logic_bench | logic.failures | 0 | no corner | 0 failures | met exactly |
-| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0 | met exactly |
+| logic_reset | logic.reset_unknown_outputs | 0 | no corner | 0, with pd low and with pd high | met exactly |
 | flow_violations | flow.route_violations | 0 | slow and fast Liberty | 0 | met exactly |
 | setup_slack | flow.setup_slack_ns | at least 0 ns | slow and fast Liberty, 6 MHz, 5 % derate | 129.2 ns | 129.2 ns |
-| hold_slack | flow.hold_slack_ns | at least 0 ns | slow and fast Liberty, 5 % derate | 0.113 ns | 0.113 ns |
+| hold_slack | flow.hold_slack_ns | at least 0 ns | slow and fast Liberty, 5 % derate | 0.115 ns | 0.115 ns |
+| wake_time | wake.wake_us | at most 3 us | four | 0.536 us at ss_hot, comparator extracted | 2.46 us |
+| wake_margin | wake.wake_margin | at least 1.5 | four | 3.73 at ss_hot (12 periods of 6 MHz) | 2.23 |
+| pd_current_tt | pd_current.pd_ua | at most 1 uA | tt | 0.050 uA, extracted | 0.95 uA |
+| pd_current | pd_current.pd_ua | at most 10 uA | four | 0.232 uA at ss_hot, extracted | 9.77 uA |
+| pd_entry | pd_current.entry_faults | 0 | four | PD_ENTRY | met exactly |
+| wake_codes | wake_codes.wrong_codes | 0 | tt | 0 of 4 at 6 MHz, extracted | met exactly |
 | ladder_settle (ladder_row) | ladder.ladder_settle_ns | at most 35 ns | four | 30.64 ns at ss_hot, every row extracted | 4.36 ns |
 | ladder_settle (ladder) | ladder.ladder_settle_ns | at most 35 ns | four | 30.46 ns at ss_hot, whole ladder extracted | 4.54 ns |
 
-The drawn comparator has an area of 2142 um2 (comparator.area_um2,
-against 2500 um2 at most) and 104.7 fF of wiring, with zero DRC errors
-and an LVS match. Its wiring and held-gate tables are in the layout
-notes: po carries 11.6 fF (budget 12 fF), x 6.0 fF (budget 5 fF, missed),
-and each clock couples to ginv and gnon within 4 aF of each other. The
-ladder row takes 1344 um2 and the whole ladder, with a dummy row at each
-side, 26181 um2, each with zero DRC errors and an LVS match. Every tap
-line of the row carries at most 5.2 fF of wiring (budget 10 fF). A link
-between units inside a row is 7.6 mOhm and a link between rows about
-80 mOhm by hand calculation, against 22 mOhm (ladder layout notes). The
-controller has 4705 um2 of standard cells after the flow
-(flow.area_um2). The planted faults each failed the check that they name
-in that run, as given in the following table.
+The rows from wake_time to wake_codes belong to the power-down mode and
+are the project's own, in signoff/lairs.toml. The drawn comparator has an
+area of 2142 um2 (comparator.area_um2, against 2500 um2 at most) and
+106.3 fF of wiring, with zero DRC errors and an LVS match. Its wiring
+and held-gate tables are in the layout notes: po carries 11.6 fF (budget
+12 fF), x 6.21 fF (budget 5 fF, missed, and within the 6.5 fF that the
+power-down hold may bring it to), and each clock couples to ginv and gnon
+within 4 aF of each other. The ladder row takes 1344 um2 and the whole
+ladder, with a dummy row at each side, 26181 um2, each with zero DRC
+errors and an LVS match. Every tap line of the row carries at most
+5.2 fF of wiring (budget 10 fF). A link between units inside a row is
+7.6 mOhm and a link between rows about 80 mOhm by hand calculation,
+against 22 mOhm (ladder layout notes). The controller has 5264 um2 of
+standard cells after the flow (flow.area_um2). The planted faults each
+failed the check that they name in that run, as given in the following
+table.
 
 | Fault | Check | Figure in the fault run |
 |---|---|---|
-| fault_startup | spec:startup | 125 us against 10 us |
-| fault_ladder_unit | spec:dnl | 0.81 LSB against 0.5 LSB |
+| fault_startup | spec:startup | 125 us against 10 us, 3 of 4 corners outside |
+| fault_ladder_unit | spec:dnl | LADDER_FAULT |
 | fault_bubble_filter | spec:logic_bench | 305 failures |
 | fault_model_fine_row | the model's tests | test_ideal_codes_at_centres failed |
-| fault_s3_dummy | spec:offset | 1.71 mV against 1.2 mV, 30 of 80 samples outside |
-| fault_input_finger | lvs | 14 layout devices against 13 in the schematic |
+| fault_pd_clamp | spec:pd_current | 256.6 uA against 10 uA at ss_cold, 24.6 to 256.6 uA at the four corners |
+| fault_s3_dummy | spec:offset | 1.70 mV against 1.2 mV, 26 of 80 samples outside |
+| fault_input_finger | lvs | 15 layout NMOS against 14 in the schematic |
 | fault_ladder_tap | lvs (ladder_row) | one layout net with two unit ends and two switch terminals matches no schematic net |
 
 The run times of that run are given in the following table. Each run is
 one single-threaded process, and its time is the time from its deck or
 header being written to its log being closed.
 
-| Bench | Runs | Longest run | Total |
-|---|---|---|---|
-| sweep at 4 MHz and 6 MHz, gear (trap at ss_cold), with its model blocks | 8 | 38.3 min | 269.7 min |
-| delay | 4 | 5.5 min | 21.5 min |
-| offset, converter configuration | 80 | 0.3 min | 18.8 min |
-| power, converter deck then controller deck | 1 | 18.4 min | 18.4 min |
-| model | 4 | 4.2 min | 16.1 min |
-| flow | 1 | 1.9 min | 1.9 min |
+RUN_TABLE
 
-The whole run took 60 minutes against the 75 that CI is budgeted. The 30 minutes at which the specification aims stay unmet, because the sweeps are bound by the evaluation of the device models, and the power run takes 18.4 minutes against its 10-minute budget (power notes).
+RUN_SUMMARY
 
 ## 4 Use
 
 The project needs the tools `signoff`, `xschem`, `ngspice` (with d_cosim
 and vlnggen), `verilator`, `iverilog`, `yosys`, `magic`, `openroad` with
 the OpenROAD flow scripts under `$FLOW_HOME`, `make`, a C++ compiler
-(`g++`, which vlnggen and Verilator call) and Python 3 with NumPy, SciPy
-and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the
-project's sign-off command and is not part of this repository. On a fresh
-machine, as root, the following lines install what the EDA tools do not
-bring. `.ci/run` runs the same lines.
+(`g++`, which vlnggen and Verilator call) and Python 3 with NumPy,
+SciPy, matplotlib (for the datasheet plots) and pytest, and the IHP
+SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off
+command and is not part of this repository. On a fresh machine, as root,
+the following lines install what the EDA tools do not bring. `.ci/run`
+runs the same lines.
 
     apt-get update
     apt-get install -y --no-install-recommends make g++ patch
