@@ -18,15 +18,15 @@ from test_codes import PERIOD, VDDD, centres, figures, sweep, write_raw  # noqa:
 FIRST = 30
 
 
-def converter(results=None, inputs=None, lead=2, rises=1):
-    """Four conversions from edge FIRST on, with rdy rising lead periods
+def converter(results=None, inputs=None, periods=2, rises=1):
+    """Four conversions from edge FIRST on, with rdy rising the given periods
     before the first sampling edge (and again, for rises = 2)."""
     inputs = inputs or wake_codes.CENTRES
     vectors = sweep(centres(inputs), results or wake_codes.CENTRES, first=FIRST)
     time = vectors["time"]
     ready = np.zeros_like(time)
     if rises:
-        ready[time >= (FIRST - lead + 0.5) * PERIOD + 0.2e-9] = VDDD
+        ready[time >= (FIRST - periods + 0.5) * PERIOD + 0.2e-9] = VDDD
     if rises == 2:
         ready[(time >= 10 * PERIOD) & (time < 12 * PERIOD)] = VDDD
     vectors["v(rdy)"] = ready
@@ -60,9 +60,9 @@ def test_wrong_codes_counted_and_worst_taken(tmp_path, capsys, steps, wrong, wor
     assert figures(out.out)["code_error_lsb"] == worst
 
 
-@pytest.mark.parametrize("lead", [1, 3])
-def test_first_conversion_not_on_the_edge_after_rdy_fails(tmp_path, capsys, lead):
-    status, out = run(tmp_path, converter(lead=lead), capsys)
+@pytest.mark.parametrize("periods", [1, 3])
+def test_first_conversion_not_on_the_edge_after_rdy_fails(tmp_path, capsys, periods):
+    status, out = run(tmp_path, converter(periods=periods), capsys)
     assert status == 1
     assert "after rdy" in out.err
 

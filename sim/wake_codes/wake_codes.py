@@ -27,9 +27,9 @@ def figures(vectors, out=None):
         raise SweepError(f"rdy rose {len(rises)} times")
     edges = crossings(time, vector(vectors, "clk"), threshold, rising=True)
     period = float(np.median(np.diff(edges)))
-    lead = found[0].sampled - float(rises[0])
-    if abs(lead / period - 2) > 0.5:
-        raise SweepError(f"the first sample comes {lead * 1e9:.1f} ns after rdy, not two periods")
+    after = found[0].sampled - float(rises[0])
+    if abs(after / period - 2) > 0.5:
+        raise SweepError(f"the first sample comes {after * 1e9:.1f} ns after rdy, not two periods")
 
     errors = []
     print("conversion  input_lsb   code  expected", file=out)
