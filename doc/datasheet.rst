@@ -141,7 +141,7 @@ Input range                                                                 0 to
 Code error at the 32 code centres, every corner, 4 MHz      1 LSB max       0 LSB           extracted
 Code error at the 32 code centres, every corner, 6 MHz      1 LSB max       0 LSB           extracted
 Model against transistor codes at the same points           1 LSB max       0 LSB           model
-INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.120 LSB       model
+INL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.119 LSB       model
 DNL, 95th percentile of 1,000 mismatch draws                0.5 LSB max     0.094 LSB       model
 SNDR, near-Nyquist sine, reached by 95 % of the draws       45 dB min       49.7 dB         model
 Comparator offset after auto-zero, 20 seeds, untrimmed      1.2 mV max      0.15 mV         extracted
@@ -162,10 +162,10 @@ temperature.
 ==========  ===========  ===========  ========  ==============  =============
 Corner      inl_p95_lsb  dnl_p95_lsb  sndr_db   offset_sigma    noise_rms
 ==========  ===========  ===========  ========  ==============  =============
-tt          0.118        0.094        49.73     0.037 mV        0.165 mV
-ss_hot      0.120        0.094        49.72     0.030 mV        0.178 mV
-ss_cold     0.109        0.094        49.75     0.033 mV        0.138 mV
-ff_cold     0.119        0.094        49.74     0.045 mV        0.156 mV
+tt          0.116        0.094        49.73     0.035 mV        0.165 mV
+ss_hot      0.119        0.094        49.72     0.027 mV        0.177 mV
+ss_cold     0.109        0.094        49.75     0.028 mV        0.138 mV
+ff_cold     0.117        0.094        49.74     0.046 mV        0.156 mV
 ==========  ===========  ===========  ========  ==============  =============
 
 Histogram INL and DNL of the first mismatch draw at the corner of the
@@ -366,7 +366,7 @@ pd high, and 4 right conversions after each release.
 ------------------------
 
 The figures come from one clean-clone run of ``.ci/run`` at commit
-CI_COMMIT on 2026-12-25, which ran ``signoff run`` on signoff/lairs.toml
+7f052a1 on 2026-12-25, which ran ``signoff run`` on signoff/lairs.toml
 and then on signoff/comparator.toml, signoff/ladder.toml and
 signoff/ladder_row.toml (each SIGNOFF PASS). The model's corner table
 and the plots come from the model bench and the offset rows of that

@@ -142,7 +142,7 @@ the 3 us limit.
 WAKE_CYCLES was set to 12 from these figures, 2 us at 6 MHz, which
 leaves the pulse's end 0.5 us before rdy at ss_cold. With pd driven
 through its level_up and the comparator extracted, the clean-clone run
-of commit 6630c1e read wake_us = 0.323, 0.536, 0.388 and 0.190 us and
+of commit 7f052a1 read wake_us = 0.323, 0.536, 0.388 and 0.190 us and
 wake_margin = 6.19, 3.73, 5.15 and 10.55 at tt, ss_hot, ss_cold and
 ff_cold, and settle_us = 1.61, 1.78, 2.53 and 1.21 us.
 

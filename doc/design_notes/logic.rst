@@ -317,7 +317,7 @@ The clean run made 106364 checks in the Verilator bench with
 WAKE_CYCLES = 18, and four right conversions in each run of the reset
 test. WAKE_CYCLES was then set to 12 periods from the wake
 bench (bias notes). With it the logic bench of the clean-clone run of
-commit 6630c1e made 100225 checks with 0 failures and 0 unknown
+commit 7f052a1 made 100225 checks with 0 failures and 0 unknown
 outputs. The fault is caught by the lone zeros and the transition patterns
 of the directed words in both steps and in both rows, and by the noisy
 group in the fine step. Its patch was made again on the present RTL,

@@ -85,10 +85,10 @@ The top cell lairs_top has the ports in the following table.
 ## 3 Results
 
 The figures below come from one clean-clone run of `.ci/run` at commit
-CI_COMMIT on 2026-12-25, which ran `signoff run` on
+7f052a1 on 2026-12-25, which ran `signoff run` on
 `signoff/lairs.toml` and then on `signoff/comparator.toml`,
 `signoff/ladder.toml` and `signoff/ladder_row.toml` side by side. The
-run took CI_MINUTES minutes of wall time on 8 cores. Every analog block
+run took 57 minutes of wall time on 8 cores. Every analog block
 is on transistors. The comparator and the ladder rows are the netlists
 extracted from their layouts (marked extracted), and the other blocks
 are on their schematics. Rows marked model come from the behavioural
@@ -105,11 +105,11 @@ given in the following table.
 | fast_clock (stretch) | sweep.code_error_lsb at 6 MHz | at most 1 LSB | four | 0 LSB at every corner, extracted | printed only |
 | model_agreement | sweep.model_diff_lsb | at most 1 LSB | four | 0 LSB at every corner, model against extracted | 1 LSB |
 | capture_slack | sweep.capture_slack_ns | at least 50 ns | four | 176.3 ns at ss_hot, extracted (6 MHz: 94.5 ns at ss_hot) | 126.3 ns |
-| inl | model.inl_p95_lsb | at most 0.5 LSB | four | INL_ROW | INL_MARGIN |
-| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | DNL_ROW | DNL_MARGIN |
-| sndr | model.sndr_db | at least 45 dB | four | SNDR_ROW | SNDR_MARGIN |
+| inl | model.inl_p95_lsb | at most 0.5 LSB | four | 0.119 LSB at ss_hot, model | 0.381 LSB |
+| dnl | model.dnl_p95_lsb | at most 0.5 LSB | four | 0.094 LSB at ss_hot and ff_cold, model | 0.406 LSB |
+| sndr | model.sndr_db | at least 45 dB | four | 49.7 dB at ss_hot, model | 4.7 dB |
 | offset | offset.offset_mv, 20 seeds | at most 1.2 mV | four | 0.145 mV at ff_cold, extracted (comparator configuration 0.114 mV) | 1.06 mV |
-| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | NOISE_ROW | NOISE_MARGIN |
+| noise | noise.noise_mv_rms at 125 C | at most 0.5 mV (stretch 0.3 mV) | four | 0.200 mV at ff_cold, extracted, estimate from .noise | 0.30 mV (stretch 0.10 mV) |
 | stability | stability.phase_margin_deg | at least 60 deg | four | 74.9 deg at ff_cold, schematic copy of the comparator | 14.9 deg |
 | probe_known_answer | probe.probe_error_deg | at most 1 deg | tt | 0.001 deg | 1.0 deg |
 | startup | startup.settle_us | at most 10 us | four | 2.53 us at ss_cold, comparator extracted | 7.5 us |
@@ -128,7 +128,7 @@ given in the following table.
 | wake_margin | wake.wake_margin | at least 1.5 | four | 3.73 at ss_hot (12 periods of 6 MHz) | 2.23 |
 | pd_current_tt | pd_current.pd_ua | at most 1 uA | tt | 0.050 uA, extracted | 0.95 uA |
 | pd_current | pd_current.pd_ua | at most 10 uA | four | 0.232 uA at ss_hot, extracted | 9.77 uA |
-| pd_entry | pd_current.entry_faults | 0 | four | PD_ENTRY | met exactly |
+| pd_entry | pd_current.entry_faults | 0 | four | 0 at every corner, extracted | met exactly |
 | wake_codes | wake_codes.wrong_codes | 0 | tt | 0 of 4 at 6 MHz, extracted | met exactly |
 | ladder_settle (ladder_row) | ladder.ladder_settle_ns | at most 35 ns | four | 30.64 ns at ss_hot, every row extracted | 4.36 ns |
 | ladder_settle (ladder) | ladder.ladder_settle_ns | at most 35 ns | four | 30.46 ns at ss_hot, whole ladder extracted | 4.54 ns |
@@ -153,7 +153,7 @@ table.
 | Fault | Check | Figure in the fault run |
 |---|---|---|
 | fault_startup | spec:startup | 125 us against 10 us, 3 of 4 corners outside |
-| fault_ladder_unit | spec:dnl | LADDER_FAULT |
+| fault_ladder_unit | spec:dnl | 0.81 LSB against 0.5 LSB, every corner outside |
 | fault_bubble_filter | spec:logic_bench | 305 failures |
 | fault_model_fine_row | the model's tests | test_ideal_codes_at_centres failed |
 | fault_pd_clamp | spec:pd_current | 256.6 uA against 10 uA at ss_cold, 24.6 to 256.6 uA at the four corners |
@@ -165,9 +165,28 @@ The run times of that run are given in the following table. Each run is
 one single-threaded process, and its time is the time from its deck or
 header being written to its log being closed.
 
-RUN_TABLE
+| Bench | Runs | Longest run | Total |
+|---|---|---|---|
+| sweep at 4 MHz and 6 MHz, gear (trap at ss_cold), with its model blocks | 8 | 32.5 min | 228.8 min |
+| delay | 4 | 5.3 min | 20.1 min |
+| power, converter deck then controller deck | 1 | 18.2 min | 18.2 min |
+| offset, converter configuration | 80 | 0.2 min | 16.3 min |
+| model | 4 | 3.5 min | 13.5 min |
+| pd_current, entry, held and controller runs | 4 | 1.9 min | 7.4 min |
+| wake_codes | 1 | 4.2 min | 4.2 min |
+| flow | 1 | 1.9 min | 1.9 min |
 
-RUN_SUMMARY
+The converter's configuration ended 48 minutes after the start, its
+faults included, and the three small configurations, run side by side
+after it, took 8 more minutes. The whole run took 57 minutes against the
+75 that CI is budgeted. The 30-minute aim stays unmet, because the
+sweeps are bound by the evaluation of the device models. The power run
+takes 18.2 minutes against its 10-minute budget (power notes), now that
+its controller deck carries 1 fF on every node. An earlier clean-clone
+run of commit 6630c1e took 64 minutes and ended SIGNOFF FAIL for the
+converter, because the noise deck lost its operating point at ss_cold
+inside the model bench (bias notes). That run shared the machine with
+development runs started by hand.
 
 ## 4 Use
 
